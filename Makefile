@@ -1,0 +1,45 @@
+# ------------------------------------------------------------------------------
+# Makefile  Build, test and sign-off targets for Bucina
+# ------------------------------------------------------------------------------
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build tables cosim test tune seq signoff crossings clean
+
+all: build
+
+# ------------------------------------------------------------------------------
+# Build from source
+# ------------------------------------------------------------------------------
+build: tables cosim
+
+tables:
+	$(PYTHON) tools/gmid.py build/gmid
+
+cosim:
+	$(PYTHON) benches/cosim/build.py build/cosim
+
+# ------------------------------------------------------------------------------
+# Tests and benches
+# ------------------------------------------------------------------------------
+test:
+	$(PYTHON) -m pytest -q tests
+
+tune:
+	$(PYTHON) benches/tune.py --plot
+
+seq:
+	$(PYTHON) benches/seq.py
+
+# ------------------------------------------------------------------------------
+# Sign-off
+# ------------------------------------------------------------------------------
+signoff: build
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+crossings:
+	$(PYTHON) tools/crossings.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,131 @@
+# ------------------------------------------------------------------------------
+# ngspice.py  Batch ngspice runs and their table outputs
+# ------------------------------------------------------------------------------
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
+OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi")
+
+# Lines that void a run. A failed measure is caught where its value is read.
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|"
+                   r"Timestep too small|no such command|Unable to open input file", re.M)
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, or left no usable output."""
+
+
+# ------------------------------------------------------------------------------
+# Corner header
+# ------------------------------------------------------------------------------
+def typical_header(vdd=1.2, temp=27.0):
+    """Model and parameter lines for the typical corner, for runs outside signoff."""
+    sections = {"MOSlv": "mos_tt", "MOShv": "mos_tt", "RES": "res_typ", "CAP": "cap_typ",
+                "HBT": "hbt_typ", "DIO": "dio_tt"}
+    lines = [f".lib {PDK_MODELS}/corner{name}.lib {section}" for name, section in sections.items()]
+    lines += [f".include {PDK_MODELS}/sg13g2_bondpad.lib",
+              f".temp {temp}", f".param vdd={vdd}", f".param vdd_dig={vdd}"]
+    return "\n".join(lines) + "\n"
+
+
+def header_text():
+    """The corner's header that signoff wrote, or the typical one."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    return Path(path).read_text() if path else typical_header()
+
+
+def netlist_text():
+    """The leaf cells that signoff chose (schematic or extracted), or the schematics."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        return Path(path).read_text()
+    leaves = ("lna", "resonator", "qdac", "bank", "buffer", "bias")
+    return "\n".join((ROOT / "cells" / f"{name}.spice").read_text() for name in leaves)
+
+
+def corner_value(name, default):
+    """A corner figure (vdd, temp, vdd_dig) from signoff's environment."""
+    return float(os.environ.get(f"SIGNOFF_{name.upper()}", default))
+
+
+def work_folder(name):
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "work")) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def _environment(folder):
+    environment = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in environment:
+        init = folder / ".spiceinit"
+        lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+        lines += [f"osdi {path}" for path in sorted(OSDI.glob("*.osdi"))]
+        init.write_text("\n".join(lines) + "\n")
+        environment["SPICE_USERINIT_DIR"] = str(folder)
+    environment.setdefault("PDK", "ihp-sg13g2")
+    return environment
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+def run(deck, folder, name="run", timeout=1800):
+    """Run a whole deck text in batch mode. Returns the log text or raises SimulationError."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, env=_environment(folder),
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                              timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"ngspice ran past {timeout} s on {path}") from error
+    log.write_text(done.stdout)
+    found = ERROR.search(done.stdout)
+    if done.returncode != 0 or found:
+        where = found.group(0) if found else f"exit code {done.returncode}"
+        raise SimulationError(f"ngspice failed on {path}: {where.strip()} (log {log})")
+    return done.stdout
+
+
+def deck(body, title="bucina bench", cells=True, extra_includes=()):
+    """A deck with the corner header, the leaf cells, the upper levels and the passives."""
+    parts = [f"* {title}", header_text()]
+    if cells:
+        parts.append(netlist_text())
+        parts += [f".include {ROOT / 'cells' / name}.spice" for name in ("core", "bucina")]
+        parts.append(f".include {ROOT / 'models' / 'passives.spice'}")
+    parts += [f".include {path}" for path in extra_includes]
+    parts += [body, ".end", ""]
+    return "\n".join(parts)
+
+
+# ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+def read_table(path):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no table {path}")
+    lines = [line for line in path.read_text().split("\n") if line.strip()]
+    if len(lines) < 2:
+        raise SimulationError(f"table {path} is empty")
+    names = lines[0].split()
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise SimulationError(f"table {path} has an unreadable line: {error}") from error
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise SimulationError(f"table {path} has {rows.shape} values for {len(names)} names")
+    if not np.all(np.isfinite(rows)):
+        raise SimulationError(f"table {path} holds a value that is not a finite number")
+    return {name.lower(): rows[:, index] for index, name in enumerate(names)}

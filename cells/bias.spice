@@ -1,0 +1,36 @@
+* ------------------------------------------------------------------------------
+* bias.spice  PTAT reference mirrors for the LNA and buffer
+* ------------------------------------------------------------------------------
+.subckt bias iref vbn vbl vbb vdd vss en
+
+* enable inverter
+xminvn    enb    en     vss   vss   sg13_lv_nmos  w=0.5u  l=0.13u
+xminvp    enb    en     vdd   vdd   sg13_lv_pmos  w=1u    l=0.13u
+
+* reference switch and diode
+* The tail DAC mirrors vbn with the same device, so xmref keeps its size.
+xmswitch  vbn    enb    iref  vdd   sg13_lv_pmos  w=4u    l=0.13u        $ 0.16 V drop at 50 uA
+xmref     vbn    vbn    vss   vss   sg13_lv_nmos  w=2u    l=0.5u  ng=1  $ gm/ID 6.9, 25 uA/um from the table
+
+* PMOS mirror
+xmsink    vbp    vbn    vss   vss   sg13_lv_nmos  w=2u    l=0.5u  ng=1  $ 1:1 with the reference
+xmpdiode  vbp    vbp    vdd   vdd   sg13_lv_pmos  w=6u    l=0.5u  ng=2  $ gm/ID 5.8, 8.3 uA/um from the table
+xmplna    vbl    vbp    vdd   vdd   sg13_lv_pmos  w=6u    l=0.5u  ng=2  $ 50 uA to the LNA replica
+xmpbufa   vbb    vbp    vdd   vdd   sg13_lv_pmos  w=6u    l=0.5u  ng=2  $ 100 uA to the buffer replica
+xmpbufb   vbb    vbp    vdd   vdd   sg13_lv_pmos  w=6u    l=0.5u  ng=2
+
+* replicas
+xmlna     vbl    vbl    vss   vss   sg13_lv_nmos  w=8u    l=0.13u ng=4  $ gm/ID 15, 6.3 uA/um, 1/4 of the LNA input device
+xmbuf     vbb    vbb    vss   vss   sg13_lv_nmos  w=1u    l=0.13u ng=1  $ gm/ID 5.6, 100 uA/um, 1/20 of the buffer input device
+
+* power-down clamps
+xmoffn    vbn    enb    vss   vss   sg13_lv_nmos  w=0.5u  l=0.13u
+xmoffl    vbl    enb    vss   vss   sg13_lv_nmos  w=0.5u  l=0.13u
+xmoffb    vbb    enb    vss   vss   sg13_lv_nmos  w=0.5u  l=0.13u
+xmoffp    vbp    en     vdd   vdd   sg13_lv_pmos  w=0.5u  l=0.13u
+
+* estimated wire load
+cwire_vbn   vbn   vss  10f
+cwire_vbl   vbl   vss  10f
+cwire_vbb   vbb   vss  10f
+.ends bias

@@ -1,0 +1,124 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst  Faults found in the plan and their fixes
+.. ------------------------------------------------------------------------------
+
+=====================
+Bucina design review
+=====================
+
+1. Findings
+===========
+
+The plan was read by reviewers who took no part in it, with only the requirements and the
+plan in hand. Each finding below was worked as a concrete case, and the plan was changed
+before any circuit existed. The last column names the bench, row or test that now covers
+the case, or says plainly that nothing covers it yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - A fixed tail reference loses a quarter of the pair's gm per mA when hot while the coils
+       lose 30 % of their Q, so no 5-bit trim reaches Q 40 hot and keeps two codes to onset
+       cold.
+     - serious
+     - PTAT reference, a fixed leg switched by QON plus a 5-bit binary trim, q40 at most 27
+       and onset at least three codes above it at every corner.
+     - Rows ``main``, ``stability`` and ``margin_mc`` through the ``tune`` and ``margin``
+       benches at all four corners and 60 mismatch samples.
+   * - R2
+     - The running 64 MHz clock toggles the sequencer's flip-flops in power-down, about 17 uA
+       from the digital supply, unseen by an analog-only bench.
+     - serious
+     - The sequencer gates its own clock with ``sg13g2_lgcp_1`` while EN is low. ``pd.idd_ua``
+       counts the digital supply.
+     - Row ``pd_current`` counts the digital supply of the co-simulated sequencer's output
+       drivers. The synthesised cells are not yet at transistor level, which is listed in
+       ``signoff/pending``.
+   * - R3
+     - A 0.5 mV kick integrated by gear at 10 ps damps the tank to a numerical Q near 71, so a
+       tank one or two codes past onset looks quiet.
+     - serious
+     - Trapezoidal integration at 3 ps, fixed 10 uA kicks, a peak in every window, and a
+       positive control past onset that must grow above 10 mV before a figure is printed.
+     - Row ``startup_quiet`` through the ``quiet`` bench. Planted fault of a raised trim is
+       not built yet and is listed.
+   * - R4
+     - A -50 dBm tone compresses the pair and the buffer, and gear moves the transient centre
+       by -46 MHz, so the settling time reads early.
+     - serious
+     - Tone sized from the bench's own .ac gain so MIXIN stays under 10 mV, and no figure
+       unless the settled amplitude agrees with the .ac gain within 1 dB.
+     - Row ``startup_settle`` through the ``startup`` bench.
+   * - R5
+     - "k = 0.7, Q = 10 each" has two readings for a centre-tapped secondary, and they move the
+       centre from 5.25 to 4.91 GHz.
+     - serious
+     - Element values written out in full (kab 0.5, 0.606 to each half, R per half
+       omega0 L2/20).
+     - ``tests/test_passives.py`` extracts L2 = L1/4, k = 0.7, Q = 10 and kab = 0.5.
+   * - R6
+     - At k = 0.7 the primary's node capacitance pulls the filter mode, and a core tuned alone
+       misses the band.
+     - serious
+     - Span and step budgeted on the whole circuit, Cp at most 200 fF, L1 at most 2 nH.
+     - Rows ``centre_5170``, ``centre_5250`` and ``centre_5330`` on the whole circuit at every
+       corner.
+   * - R7
+     - With VDD ramping while EN is high, the sequencer can power up with QON high and a code
+       above onset.
+     - serious
+     - EN must stay low while VDD ramps, stated in the datasheet. The quiet bench starts from
+       VDD at 0 V with EN low.
+     - Row ``startup_quiet``.
+   * - R8
+     - The bench's 1 Mohm across the reference and an unstacked buffer device break a 1 uA
+       power-down budget.
+     - moderate
+     - IREF opened by a series switch in power-down and a leakage budget per block.
+     - Row ``pd_current``.
+   * - R9
+     - A 5-bit bank spanning 4.9 to 5.6 GHz steps 27.4 MHz at the top, so a 25 MHz step
+       cannot be met.
+     - moderate
+     - Step at most 30 MHz and DNL at most 0.25 LSB over 5.1 to 5.4 GHz, on the whole
+       circuit.
+     - Rows ``centre_*``. The centre-versus-code plot is not made yet.
+   * - R10
+     - A binary QDAC passes through code 31 at the 15 to 16 carry if its bits switch apart, and
+       a bank change at a high Q code can oscillate.
+     - moderate
+     - QCODE bits switch from one register edge through matched drivers in the QDAC, and BANK
+       changes only at QCODE 0.
+     - The ``seq`` bench checks both rules every cycle. The ``quiet`` bench crosses the carry
+       only where the trim code is 16 or more.
+   * - R11
+     - Gain at RFOUT overstated the mixer input, NF counted the mixer's own 2 kohm, the input
+       had no DC block, and the power window had no start.
+     - minor
+     - Gain and centre at MIXIN, the 2 kohm noiseless in NF, a DC-block MIM in the LNA, power
+       from 200 to 250 ns.
+     - Rows ``gain``, ``nf`` and ``power`` through the ``tune`` bench.
+   * - S1
+     - QTRIM or BANKIN changing just before a clock edge lets the five next-state bits settle
+       apart, so the register can store 11111 at the 15 to 16 carry and hold the pair past
+       onset for about 13 cycles.
+     - serious
+     - Both words pass a two-flop synchroniser, and a word is used only after two equal
+       successive samples.
+     - The ``seq`` bench drives 400 input changes at random clock phases and checks the
+       acceptance rule every cycle (row ``seq_bench``).
+
+2. Noted, not changed
+=====================
+
+The typical-process mismatch run does not cover the fast process at -40 C, where the gm per
+LSB is largest. That case belongs to the crossing runs made outside CI. The gain at the q40
+code is taken where Q lies between 40 and the next code's Q, so it can read up to about 3 dB
+above the gain at exactly Q 40.
