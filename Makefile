@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build tables cosim test tune seq signoff crossings clean
+.PHONY: all build tables cosim test tune seq signoff clean
 
 all: build
 
@@ -37,9 +37,6 @@ seq:
 # ------------------------------------------------------------------------------
 signoff: build
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
-
-crossings:
-	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build

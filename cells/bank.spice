@@ -10,7 +10,7 @@
 * ------------------------------------------------------------------------------
 * Fixed tank capacitance
 * ------------------------------------------------------------------------------
-xcfix    tp    tn     cap_cmim  w=27u  l=27u    $ 1.09 pF sets the top of the range
+xcfix    tp    tn     cap_cmim  w=28.8u  l=28.8u  $ 1.24 pF sets the top of the range
 
 * ------------------------------------------------------------------------------
 * Switched bits

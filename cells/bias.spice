@@ -14,10 +14,10 @@ xmref     vbn    vbn    vss   vss   sg13_lv_nmos  w=2u    l=0.5u  ng=1  $ gm/ID 
 
 * PMOS mirror
 xmsink    vbp    vbn    vss   vss   sg13_lv_nmos  w=2u    l=0.5u  ng=1  $ 1:1 with the reference
-xmpdiode  vbp    vbp    vdd   vdd   sg13_lv_pmos  w=6u    l=0.5u  ng=2  $ gm/ID 5.8, 8.3 uA/um from the table
-xmplna    vbl    vbp    vdd   vdd   sg13_lv_pmos  w=6u    l=0.5u  ng=2  $ 50 uA to the LNA replica
-xmpbufa   vbb    vbp    vdd   vdd   sg13_lv_pmos  w=6u    l=0.5u  ng=2  $ 100 uA to the buffer replica
-xmpbufb   vbb    vbp    vdd   vdd   sg13_lv_pmos  w=6u    l=0.5u  ng=2
+xmpdiode  vbp    vbp    vdd   vdd   sg13_lv_pmos  w=24u   l=0.5u  ng=8  $ gm/ID 11, 2 uA/um, keeps xmsink saturated at 1.08 V
+xmplna    vbl    vbp    vdd   vdd   sg13_lv_pmos  w=48u   l=0.5u  ng=16 $ 100 uA to the LNA replica
+xmpbufa   vbb    vbp    vdd   vdd   sg13_lv_pmos  w=24u   l=0.5u  ng=8  $ 100 uA to the buffer replica
+xmpbufb   vbb    vbp    vdd   vdd   sg13_lv_pmos  w=24u   l=0.5u  ng=8
 
 * replicas
 xmlna     vbl    vbl    vss   vss   sg13_lv_nmos  w=8u    l=0.13u ng=4  $ gm/ID 15, 6.3 uA/um, 1/4 of the LNA input device

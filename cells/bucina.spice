@@ -7,9 +7,9 @@
 * ------------------------------------------------------------------------------
 * Input stage
 * ------------------------------------------------------------------------------
-xgatecoil    rfin   lnain  coil  l=4.57n                       $ resonates the input at 5.25 GHz
+xgatecoil    rfin   lnain  coil  l=3.76n                       $ resonates the input at 5.25 GHz
 xlna         lnain  rfg    src   p     vbl   vdd   vss   en  lna
-xsourcecoil  src    vss    coil  l=1.7n                        $ sets the 50 ohm real part
+xsourcecoil  src    vss    coil  l=2.04n                       $ sets the 50 ohm real part
 
 * ------------------------------------------------------------------------------
 * Filter

@@ -44,8 +44,8 @@ xn02    g0     b0b     vss   vss  sg13_lv_nmos  w=1u     l=0.13u  ng=1
 * ------------------------------------------------------------------------------
 * Fixed leg
 * ------------------------------------------------------------------------------
-xsfix   tail   gon     sfix  vss  sg13_lv_nmos  w=50u    l=0.13u  ng=25   $ switch, 20 mV drop at 2 mA
-xmfix   sfix   vbn     vss   vss  sg13_lv_nmos  w=80u    l=0.5u   ng=40   $ 40 fingers, Q 40 at code 0 when cold
+xsfix   tail   gon     sfix  vss  sg13_lv_nmos  w=32u    l=0.13u  ng=16   $ switch, 20 mV drop at 1.25 mA
+xmfix   sfix   vbn     vss   vss  sg13_lv_nmos  w=50u    l=0.5u   ng=25   $ 25 fingers, Q 40 near code 0 when cold
 
 * ------------------------------------------------------------------------------
 * Binary trim

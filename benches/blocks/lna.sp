@@ -6,8 +6,8 @@
 .include cells/lna.spice
 .include cells/bias.spice
 
-.param lg = 4.57n
-.param ls = 1.7n
+.param lg = 3.76n
+.param ls = 2.04n
 
 * supplies and reference
 vsupply   vdd     0      {vdd}

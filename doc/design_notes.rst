@@ -1,0 +1,63 @@
+.. ------------------------------------------------------------------------------
+.. design_notes.rst  Design failures met, with cause and fix
+.. ------------------------------------------------------------------------------
+
+====================
+Bucina design notes
+====================
+
+Each note records a failure met while building the first cut, what caused it and how it was
+fixed. Figures come from the schematic at the corner named, through the bench named.
+
+1. Tank conductance read negative at every code
+===============================================
+
+The first ``margin`` run at typical found onset at code 0 for every bank code, while the
+response at MIXIN showed a loaded Q of 20 at that code. The AC test current ran from TP to TN,
+so it entered TN and the measured I/V had the wrong sign. The test current now enters TP.
+
+2. Q 40 out of reach when hot
+=============================
+
+With a 50 uA LSB, a 1.6 mA fixed leg and a 40 um pair, ``margin`` at typical gave q40 at
+code 18 with no onset below 32, but slow_hot and fast never reached Q 40 (q40 = 32 at every
+channel). The coils lose Q when hot faster than the PTAT tail gains gm. The pair was widened
+to 60 um and the LSB raised to 150 uA (three reference fingers). A first fixed leg of
+2.6 mA then gave Q 77 at code 0 when cold, with onset near code 3, so the fixed leg was set to
+2.0 mA. Typical now reaches Q 40 near code 6 with onset near 12, and slow_hot near code 13
+with onset near 21.
+
+3. Trim search held every plot in memory
+========================================
+
+The shared ngspice session kept each analysis' plot, so one ``margin`` run grew to 1.2 GB and
+sixty mismatch samples could not share the machine. Each analysis now frees its plot once
+its vectors are read, and a run stays near 110 MB.
+
+4. Timestep too small at the QON edge
+=====================================
+
+The ``quiet`` transient stopped at the edge where QON rises, on the branch of the ideal
+digital supply that feeds the sequencer's output drivers. Both bench supplies now come through
+0.5 ohm, as from a package.
+
+5. Repeated time points from the co-simulation
+==============================================
+
+The transient table holds repeated time points where the co-simulated sequencer switches, so
+the measurement code refused it as unsorted. The wake-up benches drop the repeats, and refuse
+a table whose time runs backwards.
+
+6. Bias settling read as oscillation
+====================================
+
+The first ``quiet`` figure took the largest deviation from the window mean, which counted the
+slow settling of the bias after QON (0.52 mV at typical). The figure now takes the amplitude
+per carrier cycle, which reads 0.17 mV at most in the same run.
+
+7. Sequencer never reset in co-simulation
+=========================================
+
+``d_cosim`` sets its inputs before the Verilog processes start, so an EN low from time zero
+gave no falling edge and the sequencer stayed unknown for the whole run, while the SPICE
+outputs sat at 0 V. The co-simulation top samples EN 1 ps after start, which gives the edge.
