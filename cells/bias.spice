@@ -15,12 +15,12 @@ xmref     vbn    vbn    vss   vss   sg13_lv_nmos  w=2u    l=0.5u  ng=1  $ gm/ID 
 * PMOS mirror
 xmsink    vbp    vbn    vss   vss   sg13_lv_nmos  w=2u    l=0.5u  ng=1  $ 1:1 with the reference
 xmpdiode  vbp    vbp    vdd   vdd   sg13_lv_pmos  w=24u   l=0.5u  ng=8  $ gm/ID 11, 2 uA/um, keeps xmsink saturated at 1.08 V
-xmplna    vbl    vbp    vdd   vdd   sg13_lv_pmos  w=48u   l=0.5u  ng=16 $ 100 uA to the LNA replica
+xmplna    vbl    vbp    vdd   vdd   sg13_lv_pmos  w=24u   l=0.5u  ng=8  $ 50 uA to the LNA replica
 xmpbufa   vbb    vbp    vdd   vdd   sg13_lv_pmos  w=24u   l=0.5u  ng=8  $ 100 uA to the buffer replica
 xmpbufb   vbb    vbp    vdd   vdd   sg13_lv_pmos  w=24u   l=0.5u  ng=8
 
 * replicas
-xmlna     vbl    vbl    vss   vss   sg13_lv_nmos  w=8u    l=0.13u ng=4  $ gm/ID 15, 6.3 uA/um, 1/4 of the LNA input device
+xmlna     vbl    vbl    vss   vss   sg13_lv_nmos  w=4u    l=0.13u ng=2  $ gm/ID 12, 12.5 uA/um, 1/8 of the LNA input device
 xmbuf     vbb    vbb    vss   vss   sg13_lv_nmos  w=1u    l=0.13u ng=1  $ gm/ID 5.6, 100 uA/um, 1/20 of the buffer input device
 
 * power-down clamps

@@ -10,7 +10,7 @@ xrgate    vbl    rfg    vss       rppd    w=0.5u  l=38u        $ 20 kohm, 27 ns 
 * common source and cascode
 * The gate-source MIM sets the stage's omega_T near 4.5 GHz, so that the gain to
 * the Q-40 tank stays under 30 dB. Retune Lg and Ls whenever it changes.
-xm1       mid    rfg    src  vss  sg13_lv_nmos  w=32u   l=0.13u  ng=16  $ gm/ID 12, 12.5 uA/um, 0.4 mA, 4x the replica
+xm1       mid    rfg    src  vss  sg13_lv_nmos  w=32u   l=0.13u  ng=16  $ gm/ID 12, 12.5 uA/um, 0.4 mA, 8x the replica
 xcgs      rfg    src    cap_cmim  w=9.6u  l=9.6u               $ 138 fF, most of the input capacitance
 xm2       p      casc   mid  vss  sg13_lv_nmos  w=8u    l=0.13u  ng=4   $ gm/ID 10, 25 uA/um, 6 fF on p
 

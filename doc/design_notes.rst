@@ -61,3 +61,24 @@ per carrier cycle, which reads 0.17 mV at most in the same run.
 ``d_cosim`` sets its inputs before the Verilog processes start, so an EN low from time zero
 gave no falling edge and the sequencer stayed unknown for the whole run, while the SPICE
 outputs sat at 0 V. The co-simulation top samples EN 1 ps after start, which gives the edge.
+
+8. LNA gain far above its budget
+================================
+
+The first LNA (3.1 mA, M1 144 um) gave 42.7 dB from the source to MIXIN at typical, against a
+budget of 25 dB, and a return loss of 0.7 dB. The Q-enhanced tank puts several kohm on node P,
+and at that gain the reverse feedback through M1 spoiled the match at resonance. A gate-source
+MIM now lowers the stage's omega_T, M1 is 32 um at 0.4 mA, and Lg and Ls were retuned. A
+first redesign at 0.2 mA reached 24.7 dB but gave an NF of 11.9 dB at slow_hot, because about
+three quarters of the excess noise is the tank's own (pair, secondary coils, bank switches),
+which an LNA of lower Gm cannot hide. It also needed a 2.9 kohm load and a 52 fF MIM on P to
+keep the old qdac's codes in range, which were removed once the fixed leg was cut to 1.25 mA.
+At 0.4 mA the gain is 27.4 dB at typical and 28.5 dB at fast, above the 25 dB budget, which
+is kept exceeded so that NF stays under 10 dB at slow_hot (9.5 dB).
+
+9. LNA bias lost its PTAT slope at 1.08 V
+=========================================
+
+At slow_hot the LNA replica current stayed near its typical value while the reference rose by
+a quarter, because the PMOS mirror diode left its NMOS sink at 0.33 V. The PMOS mirror was
+widened four times, which lifts that node to 0.53 V, and slow_hot NF fell from 9.8 to 9.5 dB.

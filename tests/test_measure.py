@@ -8,6 +8,7 @@ import pytest
 
 from bucina import measure, ngspice
 from bucina.measure import MeasurementError
+from bucina.ngspice import SimulationError
 
 # tank values shared with the decks in tests/cases
 R_TANK    = 1.2e3
@@ -401,12 +402,10 @@ def test_missing_table_raises(tmp_path):
 
 
 def test_table_with_nan_gives_no_figure(tmp_path):
-    # read_table passes nan through, so the figure must refuse it
     rows = [" frequency  vr  vi"]
     rows += [f" {point:.10e}  {value:.10e}  0.0" for point, value in zip(GRID, PEAK)]
     rows[400] = f" {GRID[399]:.10e}  nan  0.0"
     path = tmp_path / "table.txt"
     path.write_text("\n".join(rows) + "\n")
-    table = ngspice.read_table(path)
-    with pytest.raises(MeasurementError):
-        measure.centre_and_q(table["frequency"], np.abs(table["vr"]))
+    with pytest.raises(SimulationError):
+        ngspice.read_table(path)
