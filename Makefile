@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build tables cosim test tune seq signoff clean
+.PHONY: all build tables cosim test tune wake seq signoff clean
 
 all: build
 
@@ -28,6 +28,9 @@ test:
 
 tune:
 	$(PYTHON) benches/tune.py --plot
+
+wake: cosim
+	$(PYTHON) benches/startup.py --plot
 
 seq:
 	$(PYTHON) benches/seq.py

@@ -55,6 +55,11 @@ def main():
     settle = measure.settle_time(mids, amplitudes, enable_time)
     print(f"settle_ns = {settle * 1e9:.2f}")
 
+    if "--plot" in sys.argv:
+        from bucina import plots
+        plots.wake_up(time, mixin, table["v(qon)"], mids, amplitudes, enable_time + settle,
+                      ngspice.ROOT / "build" / "startup_wake.png")
+
 
 if __name__ == "__main__":
     main()

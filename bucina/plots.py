@@ -30,3 +30,24 @@ def response(bench, settings, path):
     figure.savefig(path)
     plt.close(figure)
     return path
+
+
+def wake_up(time, mixin, qon, mids, amplitudes, settle_time, path):
+    """MIXIN and its per-cycle amplitude through a wake-up, with QON."""
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.2), dpi=100, sharex=True,
+                                         gridspec_kw={"height_ratios": [3, 1]})
+    top.plot(time * 1e9, mixin * 1e3, linewidth=0.3, color="0.6", label="MIXIN")
+    top.plot(mids * 1e9, amplitudes * 1e3, color="C0", label="amplitude per cycle")
+    top.axvline(settle_time * 1e9, color="C3", linestyle="--", label="within 1 dB of final")
+    top.set_ylabel("MIXIN (mV)")
+    top.grid(True, alpha=0.3)
+    top.legend(fontsize=7, loc="lower right")
+    bottom.plot(time * 1e9, qon, color="C2")
+    bottom.set_ylabel("QON (V)")
+    bottom.set_xlabel("time (ns)")
+    bottom.grid(True, alpha=0.3)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    plt.close(figure)
+    return path

@@ -115,7 +115,110 @@ at its q40 is nearest the channel is used.
 4. Results
 ==========
 
-RESULTS_SECTION
+The table gives the figures of a CI run of ``signoff run signoff/bucina.toml`` at the four
+corners. Each comes from the transistor-level schematic with estimated wire loads, in ngspice,
+through the bench named in the last column. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V,
+-40 C, wcs passives), slow_hot (ss, 1.08 V, 105 C, wcs passives) and fast (ff, 1.32 V, 105 C,
+bcs passives).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 9 9 9 9 19
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - slow_hot
+     - fast
+     - Bench
+   * - loaded Q, lowest channel
+     - >= 40
+     - 43.4
+     - 46.1
+     - 42.2
+     - 44.6
+     - tune
+   * - largest centre error (MHz)
+     - <= 20
+     - 8.6
+     - 12.3
+     - 11.5
+     - 11.4
+     - tune
+   * - gain to MIXIN, lowest channel (dB)
+     - >= 10
+     - 27.4
+     - 25.5
+     - 24.2
+     - 28.5
+     - tune
+   * - noise figure, highest channel (dB)
+     - <= 10
+     - 6.8
+     - 6.2
+     - 9.5
+     - 7.9
+     - tune
+   * - return loss, 5.15 to 5.35 GHz (dB)
+     - >= 9
+     - 17.1
+     - 13.4
+     - 14.1
+     - 11.1
+     - tune
+   * - active power (mW)
+     - <= 18
+     - 5.61
+     -
+     -
+     -
+     - tune
+   * - Q-40 code below onset (codes)
+     - >= 2
+     - 6
+     - 6
+     - 8
+     - 6
+     - margin
+   * - settling from EN (ns)
+     - <= 1000
+     - 361
+     - 299
+     - 454
+     - 439
+     - startup
+   * - idle amplitude, kicked (mV)
+     - <= 1
+     - 0.16
+     - 0.08
+     - 0.07
+     - 0.15
+     - quiet
+   * - power-down current (uA)
+     - <= 5
+     - 0.009
+     - 0.0002
+     - 0.030
+     - 0.97
+     - pd
+
+The mismatch run, 30 fixed seeds at tt process and 1.08 V, kept the Q-40 code 6 to 7 codes
+below onset at -40 C and 7 to 8 codes at 105 C. The gain exceeds the 25 dB budget of the
+plan by up to 3.5 dB, because at 25 dB the tank's own noise took the noise figure over 10 dB
+at slow_hot. Note that the gain at the q40 code is taken where Q lies between 40 and the next
+code's Q, so it can read up to about 3 dB above the gain at exactly Q 40.
+
+The response of the three channel settings at tt, from ``make tune`` on the schematic, is
+shown below.
+
+.. image:: figures/response_tt.png
+
+A wake-up at tt to the 5250 MHz setting, from ``make wake`` (the ``startup`` bench) on the
+schematic with the sequencer in co-simulation, is shown below. The dip near 50 ns is the
+bias settling through the mixer's coupling capacitor, before QON rises.
+
+.. image:: figures/wake_tt.png
 
 5. Power-down
 =============
@@ -126,4 +229,9 @@ and the bank switches are off and the sequencer's clock is gated.
 6. Verification status
 ======================
 
-STATUS_SECTION
+The rows of the specification that are judged by the Verilog-A model and by the
+sequencer's flow, the drawn and extracted core, the crossing runs outside CI, the bank's step
+and DNL, and a Q-versus-code plot per corner are not built yet. Each is listed in
+``signoff/pending``. The power-down figure counts the sequencer's output drivers on the digital
+supply, but not its synthesised cells, which are not yet at transistor level. The noise figure
+is from ``.noise`` on the small-signal circuit.
