@@ -113,7 +113,9 @@ the case, or says plainly that nothing covers it yet.
      - Both words pass a two-flop synchroniser, and a word is used only after two equal
        successive samples.
      - The ``seq`` bench drives 400 input changes at random clock phases and checks the
-       acceptance rule every cycle (row ``seq_bench``).
+       acceptance rule every cycle (row ``seq_bench``). The planted fault
+       ``sequencer_words_unchecked`` takes every synchronised sample as steady and must fail
+       that row.
 
 2. Noted, not changed
 =====================

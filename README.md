@@ -52,7 +52,7 @@ which do not exist yet. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, w
 
 The mismatch run (30 fixed seeds at tt process and 1.08 V) kept the Q-40 code 6 to 7 codes
 below onset at -40 C and 7 to 8 codes at 105 C, against a limit of 2. The sequencer's Icarus
-bench reported 0 failures and 0 unknown outputs. Both planted faults were caught. The
+bench reported 0 failures and 0 unknown outputs. The planted faults were caught. The
 Verilog-A model, the sequencer's flow and the drawn core are not built yet, so their rows
 stand in `signoff/pending`, and the run ends `SIGNOFF OPEN`. CI took 12 minutes of wall time on
 8 cores.
