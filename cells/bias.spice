@@ -16,7 +16,7 @@ xmref     vbn    vbn    vss   vss   sg13_lv_nmos  w=2u    l=0.5u  ng=1  $ gm/ID 
 xmsink    vbp    vbn    vss   vss   sg13_lv_nmos  w=2u    l=0.5u  ng=1  $ 1:1 with the reference
 xmpdiode  vbp    vbp    vdd   vdd   sg13_lv_pmos  w=24u   l=0.5u  ng=8  $ gm/ID 11, 2 uA/um, keeps xmsink saturated at 1.08 V
 xmplna    vbl    vbp    vdd   vdd   sg13_lv_pmos  w=24u   l=0.5u  ng=8  $ 50 uA to the LNA replica
-xmpbufa   vbb    vbp    vdd   vdd   sg13_lv_pmos  w=24u   l=0.5u  ng=8  $ 100 uA to the buffer replica
+xmpbufa   vbb    vbp    vdd   vdd   sg13_lv_pmos  w=24u   l=0.5u  ng=8  $ with xmpbufb, 100 uA to the buffer replica
 xmpbufb   vbb    vbp    vdd   vdd   sg13_lv_pmos  w=24u   l=0.5u  ng=8
 
 * replicas
