@@ -24,14 +24,20 @@ class SimulationError(RuntimeError):
 # ------------------------------------------------------------------------------
 # Corner header
 # ------------------------------------------------------------------------------
-def typical_header(vdd=1.2, temp=27.0):
-    """Model and parameter lines for the typical corner, for runs outside signoff."""
-    sections = {"MOSlv": "mos_tt", "MOShv": "mos_tt", "RES": "res_typ", "CAP": "cap_typ",
-                "HBT": "hbt_typ", "DIO": "dio_tt"}
+def corner_header(process="tt", passives="typ", vdd=1.2, temp=27.0):
+    """Model and parameter lines of one corner, for runs outside signoff."""
+    diodes = process if process in ("ss", "ff") else "tt"
+    sections = {"MOSlv": f"mos_{process}", "MOShv": f"mos_{process}", "RES": f"res_{passives}",
+                "CAP": f"cap_{passives}", "HBT": f"hbt_{passives}", "DIO": f"dio_{diodes}"}
     lines = [f".lib {PDK_MODELS}/corner{name}.lib {section}" for name, section in sections.items()]
     lines += [f".include {PDK_MODELS}/sg13g2_bondpad.lib",
               f".temp {temp}", f".param vdd={vdd}", f".param vdd_dig={vdd}"]
     return "\n".join(lines) + "\n"
+
+
+def typical_header(vdd=1.2, temp=27.0):
+    """Model and parameter lines for the typical corner."""
+    return corner_header("tt", "typ", vdd, temp)
 
 
 def header_text():

@@ -8,27 +8,22 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bucina import ngspice  # noqa: E402
+from bucina import ngspice, trim  # noqa: E402
 
 CORNERS = {
-    #             mos       res        cap        dio       hbt        vdd   temp
-    "tt":       ("mos_tt", "res_typ", "cap_typ", "dio_tt", "hbt_typ", 1.20,  27.0),
-    "slow":     ("mos_ss", "res_wcs", "cap_wcs", "dio_ss", "hbt_wcs", 1.08, -40.0),
-    "slow_hot": ("mos_ss", "res_wcs", "cap_wcs", "dio_ss", "hbt_wcs", 1.08, 105.0),
-    "fast":     ("mos_ff", "res_bcs", "cap_bcs", "dio_ff", "hbt_bcs", 1.32, 105.0),
+    #             process  passives  vdd    temp
+    "tt":       ("tt",    "typ",    1.20,  27.0),
+    "slow":     ("ss",    "wcs",    1.08, -40.0),
+    "slow_hot": ("ss",    "wcs",    1.08, 105.0),
+    "fast":     ("ff",    "bcs",    1.32, 105.0),
 }
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
 def header(corner):
-    mos, res, cap, dio, hbt, vdd, temp = CORNERS[corner]
-    sections = {"MOSlv": mos, "MOShv": mos, "RES": res, "CAP": cap, "HBT": hbt, "DIO": dio}
-    lines = [f".lib {ngspice.PDK_MODELS}/corner{name}.lib {section}"
-             for name, section in sections.items()]
-    lines += [f".include {ngspice.PDK_MODELS}/sg13g2_bondpad.lib", f".temp {temp}",
-              f".param vdd={vdd}", f".param vdd_dig={vdd}",
-              f".param iref_value={50e-6 * (temp + 273.15) / 300.15:.6e}"]
-    return "\n".join(lines) + "\n"
+    process, passives, vdd, temp = CORNERS[corner]
+    reference = trim.reference_current(temp)
+    return ngspice.corner_header(process, passives, vdd, temp) + f".param iref_value={reference:.6e}\n"
 
 
 def deck(name, corner):
