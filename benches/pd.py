@@ -18,9 +18,9 @@ MAX_STEP = "20p"
 def main():
     folder = ngspice.work_folder("pd")
 
-    # EN stays low for the whole run, so the reference never starts.
-    # The sequencer clears BANK while EN is low, so BANKIN at 31 sets the only
-    # code that reaches the pins.
+    # EN stays low for the whole run, so the reference never starts. The
+    # sequencer holds BANK at 0 while EN is low, and EN low turns every bank
+    # switch off whatever its code, so BANKIN at 31 only sets the input pins.
     run = wake.Wake(stop=STOP, enable_time=2 * STOP, trim=31, bank=31, max_step=MAX_STEP,
                     saves=("i(vsupply)", "i(vdigital)"))
     table = run.run(folder, "pd")

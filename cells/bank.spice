@@ -82,7 +82,4 @@ xsw0     a0     g0     b0    vss  sg13_lv_nmos  w=8u  l=0.13u  ng=4  $ 88 ohm on
 xra0     a0     sd0    vss   rhigh  w=0.5u  l=8u   $ 24 kohm, off-state reverse bias
 xrb0     b0     sd0    vss   rhigh  w=0.5u  l=8u
 
-* estimated wire loads
-cwire_tp    tp    vss   10f
-cwire_tn    tn    vss   10f
 .ends bank

@@ -21,7 +21,7 @@ xmpbufb   vbb    vbp    vdd   vdd   sg13_lv_pmos  w=24u   l=0.5u  ng=8
 
 * replicas
 xmlna     vbl    vbl    vss   vss   sg13_lv_nmos  w=4u    l=0.13u ng=2  $ gm/ID 12, 12.5 uA/um, 1/8 of the LNA input device
-xmbuf     vbb    vbb    vss   vss   sg13_lv_nmos  w=1u    l=0.13u ng=1  $ gm/ID 5.6, 100 uA/um, 1/20 of the buffer input device
+xmbuf     vbb    vbb    vss   vss   sg13_lv_nmos  w=1.5u  l=0.13u ng=1  $ gm/ID 6.8, 66 uA/um, 1/20 of the buffer input device
 
 * power-down clamps
 xmoffn    vbn    enb    vss   vss   sg13_lv_nmos  w=0.5u  l=0.13u

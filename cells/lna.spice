@@ -12,7 +12,7 @@ xrgate    vbl    rfg    vss       rppd    w=0.5u  l=38u        $ 20 kohm, 27 ns 
 * the Q-40 tank stays under 30 dB. Retune Lg and Ls whenever it changes.
 xm1       mid    rfg    src  vss  sg13_lv_nmos  w=32u   l=0.13u  ng=16  $ gm/ID 12, 12.5 uA/um, 0.4 mA, 8x the replica
 xcgs      rfg    src    cap_cmim  w=9.6u  l=9.6u               $ 138 fF, most of the input capacitance
-xm2       p      casc   mid  vss  sg13_lv_nmos  w=8u    l=0.13u  ng=4   $ gm/ID 10, 25 uA/um, 6 fF on p
+xm2       p      casc   mid  vss  sg13_lv_nmos  w=8u    l=0.13u  ng=4   $ gm/ID 7.7, 50 uA/um, 6 fF on p
 
 * cascode gate from enable
 xrcasc    en     casc   vss       rppd    w=0.5u  l=10u        $ 5 kohm, 5 ns with the decoupling

@@ -7,8 +7,4 @@
 xmp     tp    tn    tail  vss  sg13_lv_nmos  w=60u  l=0.13u  ng=30    $ gm/ID 10 at 1.8 mA, 2 um fingers
 xmn     tn    tp    tail  vss  sg13_lv_nmos  w=60u  l=0.13u  ng=30    $ separate instance for mismatch
 
-* estimated wire loads
-cwire_tp    tp    vss   8f
-cwire_tn    tn    vss   8f
-cwire_tail  tail  vss   15f
 .ends resonator

@@ -29,7 +29,8 @@ op
 let buffer_ma = -i(vbufvdd)*1e3
 let vout_dc   = v(rfout)
 let vgate_dc  = v(xbuffer.gate)
-print buffer_ma vout_dc vgate_dc
+let drain_margin = v(rfout) - @n.xbuffer.xm3.nsg13_lv_nmos[vdss]
+print buffer_ma vout_dc vgate_dc drain_margin
 
 ac lin 41 5.15g 5.35g
 let gain_db = db(v(mixin)/v(in))
