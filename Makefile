@@ -5,20 +5,26 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build tables cosim test tune wake seq signoff clean
+.PHONY: all build tables cosim layout extract test tune wake seq blocks crossings bank signoff clean
 
 all: build
 
 # ------------------------------------------------------------------------------
 # Build from source
 # ------------------------------------------------------------------------------
-build: tables cosim
+build: tables cosim layout
 
 tables:
 	$(PYTHON) tools/gmid.py build/gmid
 
 cosim:
 	$(PYTHON) benches/cosim/build.py build/cosim
+
+layout:
+	$(PYTHON) layout/core.py build/gds
+
+extract: layout
+	$(SIGNOFF) extract signoff/core.toml core
 
 # ------------------------------------------------------------------------------
 # Tests and benches
@@ -34,6 +40,18 @@ wake: cosim
 
 seq:
 	$(PYTHON) benches/seq.py
+
+# ------------------------------------------------------------------------------
+# Runs outside CI
+# ------------------------------------------------------------------------------
+blocks:
+	$(PYTHON) tools/blocks.py lna,bias,buffer,qdac tt,slow,slow_hot,fast
+
+crossings: extract
+	$(PYTHON) tools/blocks.py margin,lna,bias,buffer crossings --extracted
+
+bank: extract
+	$(PYTHON) tools/bank.py --extracted
 
 # ------------------------------------------------------------------------------
 # Sign-off

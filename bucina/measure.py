@@ -141,6 +141,44 @@ def centre_and_q(frequency, magnitude, low=4.6e9, high=6.0e9):
     return centre, centre / (upper - lower)
 
 
+def peak_span(frequency, magnitude, low=4.6e9, high=6.0e9):
+    """Span round the highest sample that holds both its -3 dB points, or None."""
+    low, high = _window(low, high)
+    frequency = _vector("frequency", frequency)
+    magnitude = _vector("magnitude", magnitude)
+    _same_length(frequency=frequency, magnitude=magnitude)
+    _increasing("frequency", frequency)
+    _covers(frequency, low, high)
+    if np.any(magnitude < 0):
+        raise MeasurementError("magnitude has negative values")
+
+    inside = np.flatnonzero((frequency >= low) & (frequency <= high))
+    if inside.size < 5:
+        raise MeasurementError(f"{inside.size} points in {low:g} to {high:g} Hz, too few")
+    f = frequency[inside]
+    v = magnitude[inside]
+    top = int(np.argmax(v))
+    if v[top] <= 0:
+        raise MeasurementError("peak magnitude is zero")
+    if top == 0 or top == len(v) - 1:
+        return None
+    level = v[top] * HALF_POWER
+
+    # nearest samples under half power on both sides
+    below = np.flatnonzero(v[:top] < level)
+    above = top + np.flatnonzero(v[top:] < level)
+    if below.size == 0 or above.size == 0:
+        return None
+    first, last = below[-1], above[0]
+
+    # A second hump over half power may hide a higher peak between the samples.
+    if np.any(v[:first] >= level) or np.any(v[last + 1:] >= level):
+        return None
+    first = max(first - 1, 0)
+    last = min(last + 1, len(f) - 1)
+    return float(f[first]), float(f[last])
+
+
 # ------------------------------------------------------------------------------
 # Gain and noise figure
 # ------------------------------------------------------------------------------
@@ -399,3 +437,31 @@ def highest(named_values):
     checked = _named(named_values)
     name = max(checked, key=checked.get)
     return name, checked[name]
+
+
+# ------------------------------------------------------------------------------
+# Bank linearity
+# ------------------------------------------------------------------------------
+def bank_linearity(codes, centres, low=5.1e9, high=5.4e9):
+    """Largest step, mean step and largest |DNL| of the steps whose both ends lie in low to high.
+
+    Centres fall as the code rises. A step is centre(k) - centre(k + 1), and the
+    DNL of a step is its size over the mean step, less one.
+    """
+    codes = _vector("codes", codes)
+    centres = _vector("centres", centres)
+    _same_length(codes=codes, centres=centres)
+    low, high = _window(low, high)
+    if not np.all(np.diff(codes) == 1) or not np.allclose(codes, np.round(codes)):
+        raise MeasurementError("codes are not consecutive integers")
+
+    inside = (centres >= low) & (centres <= high)
+    both = inside[:-1] & inside[1:]
+    steps = (centres[:-1] - centres[1:])[both]
+    if steps.size < 2:
+        raise MeasurementError(f"{steps.size} steps lie in {low:g} to {high:g} Hz, at least 2 needed")
+    mean = float(np.mean(steps))
+    if mean <= 0:
+        raise MeasurementError("the centres do not fall with the code")
+    dnl = steps / mean - 1
+    return float(np.max(steps)), mean, float(np.max(np.abs(dnl)))

@@ -17,6 +17,16 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) ab
                    r"Timestep too small|no such command|Unable to open input file", re.M)
 
 
+# Blocks under the top level, each with the files of its schematic
+BLOCKS = {
+    "lna":    ("lna",),
+    "core":   ("core", "resonator", "qdac", "bank"),
+    "buffer": ("buffer",),
+    "bias":   ("bias",),
+}
+SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.M | re.I)
+
+
 class SimulationError(RuntimeError):
     """ngspice failed, or left no usable output."""
 
@@ -47,12 +57,15 @@ def header_text():
 
 
 def netlist_text():
-    """The leaf cells that signoff chose (schematic or extracted), or the schematics."""
+    """The blocks that signoff chose (schematic or extracted), and the schematics of the rest."""
     path = os.environ.get("SIGNOFF_NETLIST")
-    if path:
-        return Path(path).read_text()
-    leaves = ("lna", "resonator", "qdac", "bank", "buffer", "bias")
-    return "\n".join((ROOT / "cells" / f"{name}.spice").read_text() for name in leaves)
+    given = Path(path).read_text() if path else ""
+    defined = {name.lower() for name in SUBCIRCUIT.findall(given)}
+    parts = [given]
+    for block, files in BLOCKS.items():
+        if block not in defined:
+            parts += [(ROOT / "cells" / f"{name}.spice").read_text() for name in files]
+    return "\n".join(parts)
 
 
 def corner_value(name, default):
@@ -107,7 +120,7 @@ def deck(body, title="bucina bench", cells=True, extra_includes=()):
     parts = [f"* {title}", header_text()]
     if cells:
         parts.append(netlist_text())
-        parts += [f".include {ROOT / 'cells' / name}.spice" for name in ("core", "bucina")]
+        parts.append(f".include {ROOT / 'cells' / 'bucina.spice'}")
         parts.append(f".include {ROOT / 'models' / 'passives.spice'}")
     parts += [f".include {path}" for path in extra_includes]
     parts += [body, ".end", ""]

@@ -51,3 +51,43 @@ def wake_up(time, mixin, qon, mids, amplitudes, settle_time, path):
     figure.savefig(path)
     plt.close(figure)
     return path
+
+
+def bank_codes(results, path):
+    """Centre at each bank code's Q-40 code, one line a corner."""
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    for corner, data in results.items():
+        rows = data["rows"]
+        axes.plot([row["bank"] for row in rows], [row["centre_hz"] / 1e9 for row in rows],
+                  marker=".", label=corner)
+    for target in trim.TARGETS_MHZ:
+        axes.axhline(target / 1e3, color="0.7", linewidth=0.6)
+    axes.set_xlabel("bank code")
+    axes.set_ylabel("centre (GHz)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    return _save(figure, path)
+
+
+def q_codes(results, path):
+    """Loaded Q against Q code at each corner's 5250 setting, up to onset."""
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    for index, (corner, data) in enumerate(results.items()):
+        ladder = data["ladder"]
+        line, = axes.plot([row["qcode"] for row in ladder], [row["q"] for row in ladder], marker=".",
+                          label=f"{corner}: bank {data['ladder_bank']}, onset {data['onset']}")
+        axes.axvline(data["onset"], color=line.get_color(), linestyle=":", linewidth=0.8)
+    axes.axhline(trim.Q_TARGET, color="0.5", linewidth=0.6)
+    axes.set_xlabel("Q code")
+    axes.set_ylabel("loaded Q")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    return _save(figure, path)
+
+
+def _save(figure, path):
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    plt.close(figure)
+    return path

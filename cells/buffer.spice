@@ -8,10 +8,10 @@ xcin      in     gate   cap_cmim  w=18u   l=18u                $ 0.49 pF, 10 ns 
 xrgate    vbb    gate   vss       rppd    w=0.5u  l=38u        $ 20 kohm, 10 ns with the coupling
 
 * input device
-xm3       out    gate   vss  vss  sg13_lv_nmos  w=30u  l=0.13u  ng=30  $ gm/ID 6.8, 66 uA/um, 0.31 V over vdsat at slow_hot
+xm3       out    gate   vss  vss  sg13_lv_nmos  w=30u  l=0.13u  ng=30  $ gm/ID 6.8, 66 uA/um, 0.36 V over vdsat at slow_hot
 
 * load
-xrload    vdd    out    vss       rppd    w=4u    l=3u         $ 212 ohm, 0.42 V drop at 2 mA
+xrload    vdd    out    vss       rppd    w=4u    l=2.6u       $ 188 ohm, 0.37 V drop at 2 mA
 
 * estimated wire load
 cwire_in    in    vss  10f

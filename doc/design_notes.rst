@@ -82,3 +82,94 @@ is kept exceeded so that NF stays under 10 dB at slow_hot (9.5 dB).
 At slow_hot the LNA replica current stayed near its typical value while the reference rose by
 a quarter, because the PMOS mirror diode left its NMOS sink at 0.33 V. The PMOS mirror was
 widened four times, which lifts that node to 0.53 V, and slow_hot NF fell from 9.8 to 9.5 dB.
+
+10. Buffer drain near the edge of saturation when hot
+=====================================================
+
+At slow_hot the buffer's PTAT current of 2.0 mA through its 265 ohm wcs load left the drain at
+0.50 V with 0.89 V on the gate, 0.18 V above the device's saturation voltage, and its gain
+into the mixer load fell to -0.1 dB. The current rises with temperature while the load does
+not fall, so hot corners lose the headroom. The input device was widened from 20 to 30 um at
+the same current, with its replica in the bias block widened to match, and the load cut to
+188 ohm. The buffer block deck (``make blocks``) then gives the drain margins and gains below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Current (mA)
+     - Drain (V)
+     - Drain above saturation (V)
+     - Gain into the mixer load (dB)
+   * - tt
+     - 2.00
+     - 0.83
+     - 0.57
+     - 1.5
+   * - slow
+     - 1.36
+     - 0.81
+     - 0.59
+     - 0.6
+   * - slow_hot
+     - 2.09
+     - 0.65
+     - 0.36
+     - 0.8
+   * - fast
+     - 2.76
+     - 0.85
+     - 0.53
+     - 1.7
+
+A load of 212 ohm gave 0.31 V of margin at slow_hot but 2.1 dB of buffer gain at fast, which
+took the whole path to 29.7 dB there, close to its 30 dB ceiling, so the lower load was
+kept. The wider device adds 14 fF to the input capacitance, which node P carries.
+
+11. Code drivers of unequal speed
+=================================
+
+The six driver chains of the tail DAC were identical while their switches range from 4 to
+60 um, so bit 4's gate moved last. Each chain's second stage now scales with its switch and
+its first stage by about the square root of that ratio. The qdac block deck
+(``benches/blocks/qdac.sp``, from ``tools/blocks.py qdac``) steps the code from 15 to 16 and
+back through the sequencer's output drivers, with the tail held at 0.35 V. It reports the
+time from a bit's gate crossing half supply to bit 4's, and the charge by which the tail
+current departs from its final value, in LSB times ns. A positive down skew means a brief
+code 31.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drivers, corner
+     - Up skew, bit 3 and bit 0 (ps)
+     - Down skew, bit 3 and bit 0 (ps)
+     - Charge error, up and down (LSB ns)
+   * - landed, tt
+     - 34, 81
+     - 58, 98
+     - -1.00, 0.55
+   * - scaled, tt
+     - 29, 67
+     - 35, 74
+     - -0.50, 0.45
+   * - landed, slow
+     - 57, 119
+     - 71, 129
+     - -2.27, 0.09
+   * - scaled, slow
+     - 48, 104
+     - 52, 109
+     - -1.18, 0.61
+   * - landed, fast
+     - 18, 62
+     - 59, 90
+     - -0.40, 0.97
+   * - scaled, fast
+     - 23, 52
+     - 25, 54
+     - -0.29, 0.39
+
+The brief code 31 lasts under 0.11 ns in every case, against a tank envelope time constant of
+2.4 ns. Scaling the first stage in full as well moved the skew to the input side and made it
+larger (94 ps down from bit 0 at tt), so the square-root taper was kept.
