@@ -107,6 +107,18 @@ class Session:
         pairs = np.ctypeslib.as_array(info.complex, shape=(info.length, 2)).copy()
         return pairs[:, 0] + 1j * pairs[:, 1]
 
+    def names(self):
+        """Names of the vectors in the current plot."""
+        self.library.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        plot = self.library.ngSpice_CurPlot()
+        array = self.library.ngSpice_AllVecs(plot)
+        found = []
+        index = 0
+        while array[index]:
+            found.append(array[index].decode())
+            index += 1
+        return found
+
     def analyse(self, command, names):
         """Run one analysis, take the named vectors, and free its plot."""
         self.command(command)

@@ -117,6 +117,62 @@ the case, or says plainly that nothing covers it yet.
        ``sequencer_words_unchecked`` takes every synchronised sample as steady and must fail
        that row.
 
+The first cut raised the gain above the plan's budget to keep the noise figure under its
+limit, and that change was read again by a reviewer who took no part in it, with the
+requirements, the plan and the built netlists. Its findings are the G rows below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - G1
+     - At fast the pair's third-order current, magnified about five times by the Q
+       enhancement, puts the input intercept near -22.6 dBm at 28.5 dB of gain, 3.5 dB worse
+       than at 25 dB.
+     - moderate (stretch row)
+     - Gain budget of 30 dB at every corner. The pair's linearity carries the intercept.
+     - The ``tune`` bench prints ``gain_max_db`` at every corner. The model's ``iip3`` row and
+       the two-tone transient that anchors it are not built yet and are listed in
+       ``signoff/pending``.
+   * - G2
+     - At slow_hot the buffer's PTAT current through its wcs load left the drain at 0.50 V
+       with 0.89 V on the gate, so RFOUT had little swing before the device left saturation.
+     - moderate
+     - Buffer device widened from 20 to 30 um at the same current and load cut to 188 ohm,
+       which leaves the drain 0.36 V above its saturation voltage at slow_hot with 0.8 dB of
+       buffer gain.
+     - The buffer block deck prints ``drain_margin`` at the four corners (``make blocks``)
+       and at the crossings (``make crossings``).
+   * - G3
+     - At fast with EN low the clock gate's own buffer and the 48 flip-flops draw about
+       3.2 uA once the sequencer is at transistor level, above the plan's 1.5 uA share.
+     - moderate
+     - The synthesised sequencer joins ``pd`` at transistor level, and the power-down budget
+       is shared out again from that figure.
+     - Row ``pd_current``. The synthesised cells are not built yet, which is listed in
+       ``signoff/pending``.
+   * - G4
+     - CI used 248 CPU-minutes, about 124 minutes of wall time on a two-core machine against
+       the 120 minutes that CI gets, before the drawn core was added.
+     - serious
+     - CI budget of 150 CPU-minutes. The wake-up transients run at the largest step that
+       moves no figure by 2 %, and the trim search sweeps coarse and then fine.
+     - ``.ci/run`` prints its processor time, and one run on two cores is recorded in the
+       README.
+   * - G5
+     - Identical driver chains on switch gates from 4 to 60 um gave edges about 15 to 1
+       apart, so a 16 to 15 step passed briefly through code 31.
+     - minor
+     - Each qdac driver's second stage scales with its switch, and its first stage with the
+       square root of that ratio.
+     - The qdac block deck ``benches/blocks/qdac.sp`` steps the code across the carry both
+       ways. Its figures are in the design notes.
+
 2. Noted, not changed
 =====================
 
