@@ -12,7 +12,7 @@ all: build
 # ------------------------------------------------------------------------------
 # Build from source
 # ------------------------------------------------------------------------------
-build: tables cosim layout
+build: tables cosim extract
 
 tables:
 	$(PYTHON) tools/gmid.py build/gmid
@@ -24,7 +24,8 @@ layout:
 	$(PYTHON) layout/core.py build/gds
 
 extract: layout
-	$(SIGNOFF) extract signoff/core.toml core
+	$(SIGNOFF) extract layout/extract.toml core
+	$(PYTHON) tools/fingers.py build/extracted/core.spice build/extracted/core.merged.spice
 
 # ------------------------------------------------------------------------------
 # Tests and benches

@@ -13,8 +13,8 @@ STRIPS       = {4: (39.2, 39.2), 3: (39.2,), 2: (19.6,), 1: (9.8,), 0: (4.9,)}
 FINGERS      = {4: 64, 3: 32, 2: 16, 1: 8, 0: 4}
 FINGER_WIDTH = 2.0              # w / ng of every switch
 FINGER_PITCH = 0.51             # nmos PCell finger pitch at l = 0.13 um
-STRIP_HEIGHT = 4.9
-FIXED_SIDE   = 28.8
+STRIP_HEIGHT = 5.7
+FIXED_SIDE   = 27.1
 MIM_INNER    = 4.6              # MIM edge nearest the axis
 RAIL         = (15.5, 21.5)     # |x| of each tank rail, over the long strips
 PATCH        = 2.9              # TopMetal2 over a plate out of the rail's reach
@@ -246,7 +246,7 @@ def draw(layout):
 
     # fixed capacitor on the axis, top plate to TP and bottom plate to TN
     fixed_bottom = tie + 1.9
-    fixed = drawing.place(kit.device(layout, "cmim", w=f"{FIXED_SIDE:g}u", l=f"{FIXED_SIDE:g}u"), -FIXED_SIDE / 2, fixed_bottom)  # 1.24 pF, top of the range
+    fixed = drawing.place(kit.device(layout, "cmim", w=f"{FIXED_SIDE:g}u", l=f"{FIXED_SIDE:g}u"), -FIXED_SIDE / 2, fixed_bottom)  # 1.11 pF, top of the range
     plate = fixed.dbbox_per_layer(kit.layer(layout, "TopMetal1")).moved(db.DVector(-FIXED_SIDE / 2, fixed_bottom))
     connect_plate(drawing, -1, 0.0, plate.right, fixed_bottom + FIXED_SIDE / 2 - 3.0, fixed_bottom + FIXED_SIDE / 2 + 3.0)
     edge = max(plate.right + 1.7, RAIL[0])

@@ -25,7 +25,7 @@ CORNERS = {
     "ff_wcs":       ("ff",    "wcs",    1.32, 105.0),
 }
 CROSSINGS = ("ff_low_hot", "ff_high_cold", "ss_bcs", "ff_wcs")
-EXTRACTED_CORE = ROOT / "build" / "extracted" / "core.spice"
+EXTRACTED_CORE = ROOT / "build" / "extracted" / "core.merged.spice"
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
