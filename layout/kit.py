@@ -23,8 +23,13 @@ def new_layout():
 
 
 def device(layout, name, **parameters):
-    """One PCell of the SG13_dev library, parameters given as strings such as '2u'."""
-    cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in parameters.items()})
+    """One PCell of the SG13_dev library, sizes given as strings such as '2u'.
+
+    Counts stay integers, because via_stack compares its row and column counts
+    as numbers and fails on strings.
+    """
+    values = {key: value if isinstance(value, int) else str(value) for key, value in parameters.items()}
+    cell = layout.create_cell(name, "SG13_dev", values)
     if cell is None:
         raise RuntimeError(f"the kit has no PCell {name}")
     return cell
