@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build tables cosim layout extract test tune wake seq blocks crossings bank signoff clean
+.PHONY: all build tables cosim layout extract picture test tune wake seq blocks crossings bank noise signoff clean
 
 all: build
 
@@ -26,6 +26,9 @@ layout:
 extract: layout
 	$(SIGNOFF) extract layout/extract.toml core
 	$(PYTHON) tools/fingers.py build/extracted/core.spice build/extracted/core.merged.spice
+
+picture: layout
+	$(PYTHON) tools/layout_png.py build/gds/core.gds doc/figures/core_layout.png
 
 # ------------------------------------------------------------------------------
 # Tests and benches
@@ -53,6 +56,9 @@ crossings: extract
 
 bank: extract
 	$(PYTHON) tools/bank.py --extracted
+
+noise: extract
+	$(PYTHON) tools/blocks.py noise slow_hot --extracted
 
 # ------------------------------------------------------------------------------
 # Sign-off
