@@ -13,6 +13,7 @@ TARGETS_MHZ  = (5170, 5250, 5330)
 CODES        = 32
 Q_TARGET     = 40.0
 RESPONSE     = (4.6e9, 6.0e9, 1401)       # start, stop, points: 1 MHz steps
+COARSE_STEP  = 10e6
 CONDUCTANCE  = (1e9, 20e9, 200)           # start, stop, points a decade
 EMF          = 1.0
 
@@ -59,6 +60,37 @@ def bench_circuit(temp):
     return "\n".join(lines)
 
 
+# ------------------------------------------------------------------------------
+# Response peak
+# ------------------------------------------------------------------------------
+def _grid_points(start, stop, step):
+    return int(round((stop - start) / step)) + 1
+
+
+def response_peak(sweep):
+    """Centre, loaded Q and peak |V| from a coarse sweep and a 1 MHz one round its peak."""
+    start, stop, points = RESPONSE
+    step = (stop - start) / (points - 1)
+    frequency, magnitude = sweep(start, stop, _grid_points(start, stop, COARSE_STEP))
+    span = measure.peak_span(frequency, magnitude, start, stop)
+
+    # fine sweep on the grid of the whole range
+    if span is not None:
+        low = start + round((span[0] - start) / step) * step
+        high = start + round((span[1] - start) / step) * step
+        frequency, magnitude = sweep(low, high, _grid_points(low, high, step))
+        try:
+            centre, q = measure.centre_and_q(frequency, magnitude, low, high)
+            return centre, q, float(np.interp(centre, frequency, magnitude))
+        except measure.MeasurementError:
+            pass
+
+    # A peak on the range edge, or more than one, takes the whole range.
+    frequency, magnitude = sweep(start, stop, points)
+    centre, q = measure.centre_and_q(frequency, magnitude, start, stop)
+    return centre, q, float(np.interp(centre, frequency, magnitude))
+
+
 @dataclass
 class Point:
     """One bank and Q code of the whole circuit, measured at MIXIN."""
@@ -84,7 +116,7 @@ class Setting:
 
 
 class AcBench:
-    """The whole circuit in one ngspice session, with codes as parameters."""
+    """The whole circuit in one ngspice session, its codes set by alter."""
 
     def __init__(self, folder, name="ac"):
         self.folder = folder
@@ -93,13 +125,22 @@ class AcBench:
         deck = ngspice.deck(bench_circuit(self.temp), title=f"{name} bench")
         (folder / f"{name}.sp").write_text(deck)
         self.session = Session(deck, folder / f"{name}.log")
+        self.session.command("let supply = @vsupply[dc]")
+        self.code_level = float(self.session.vector("supply")[0])
         self._onset = {}
         self._points = {}
         self._codes = None
 
     def _set(self, bank, qcode, acrf, actank):
+        # Set the sources by alter, not alterparam. The reset that alterparam
+        # needs reparses the deck and took 60 % of a search's time.
         if self._codes != (bank, qcode, acrf, actank):
-            self.session.alter(bankcode=bank, qcode=qcode, acrf=acrf, actank=actank)
+            for prefix, word in (("q", qcode), ("b", bank)):
+                for bit in range(4, -1, -1):
+                    level = self.code_level if (word >> bit) & 1 else 0.0
+                    self.session.command(f"alter v{prefix}{bit} dc = {level}")
+            self.session.command(f"alter vsource acmag = {acrf}")
+            self.session.command(f"alter itank acmag = {actank}")
             self._codes = (bank, qcode, acrf, actank)
 
     # ------------------------------------------------------------------------------
@@ -135,16 +176,16 @@ class AcBench:
     # ------------------------------------------------------------------------------
     # Response at MIXIN
     # ------------------------------------------------------------------------------
+    def response(self, start, stop, points):
+        """|V(MIXIN)| from one linear .ac sweep at the codes last set."""
+        found = self.session.analyse(f"ac lin {points} {start} {stop}", ("frequency", "v(mixin)"))
+        return found["frequency"].real, np.abs(found["v(mixin)"])
+
     def point(self, bank, qcode):
         key = (bank, qcode)
         if key not in self._points:
             self._set(bank, qcode, EMF, 0)
-            start, stop, points = RESPONSE
-            found = self.session.analyse(f"ac lin {points} {start} {stop}", ("frequency", "v(mixin)"))
-            frequency = found["frequency"].real
-            mixin = np.abs(found["v(mixin)"])
-            centre, q = measure.centre_and_q(frequency, mixin, start, stop)
-            peak = float(np.interp(centre, frequency, mixin))
+            centre, q, peak = response_peak(self.response)
             self._points[key] = Point(bank, qcode, centre, q, measure.gain_db(peak, EMF))
         return self._points[key]
 

@@ -12,7 +12,7 @@ from bucina import ngspice, trim
 CLOCK_PERIOD  = 1 / 64e6
 CLOCK_DELAY   = 5e-9
 CLOCK_EDGE    = 100e-12
-MAX_STEP      = "3p"
+MAX_STEP      = "6p"           # trap lowers the tank 0.33 %, 17 MHz, at this step
 RELEASE_EDGES = 2
 SETTLE_CYCLES = 16
 

@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from bucina import measure, ngspice
+from bucina import measure, ngspice, trim
 from bucina.measure import MeasurementError
 from bucina.ngspice import SimulationError
 
@@ -74,6 +74,100 @@ def test_centre_and_q_refusals():
         measure.centre_and_q(frequency, magnitude, low=4.99e9, high=5.08e9)
     with pytest.raises(MeasurementError, match="cover"):
         measure.centre_and_q(frequency[:-200], magnitude[:-200])
+
+
+# ------------------------------------------------------------------------------
+# Coarse and fine response sweeps
+# ------------------------------------------------------------------------------
+COARSE      = np.arange(4.6e9, 6.0e9 + 1, 10e6)
+FULL        = np.linspace(4.6e9, 6.0e9, 1401)
+C_UPPER     = 0.808e-12                 # second tank near 5.6 GHz
+RESISTANCES = [250.0, R_TANK, 12e3]     # Q 7.9, 38 and 380
+
+
+def half_power_points(resistance, capacitance=C_TANK):
+    centre = 1 / (2 * math.pi * math.sqrt(L_TANK * capacitance))
+    q = resistance * math.sqrt(capacitance / L_TANK)
+    root = math.sqrt(1 + 1 / (4 * q * q))
+    return centre * (root - 1 / (2 * q)), centre * (root + 1 / (2 * q))
+
+
+def tank_sweep(response, calls):
+    """A sweep function as AcBench.response gives, logging its point counts."""
+
+    def sweep(start, stop, points):
+        calls.append(points)
+        frequency = np.linspace(start, stop, points)
+        return frequency, response(frequency)
+
+    return sweep
+
+
+def two_tanks(frequency, upper_resistance=1.2 * R_TANK):
+    return (np.abs(tank_impedance(frequency)) +
+            np.abs(tank_impedance(frequency, resistance=upper_resistance, capacitance=C_UPPER)))
+
+
+@pytest.mark.parametrize("resistance", RESISTANCES)
+def test_peak_span_holds_both_half_power_points(resistance):
+    magnitude = np.abs(tank_impedance(COARSE, resistance=resistance))
+    low, high = measure.peak_span(COARSE, magnitude)
+    lower, upper = half_power_points(resistance)
+    assert low <= lower - 10e6 and high >= upper + 10e6
+    assert high - low <= upper - lower + 40e6
+
+
+def test_peak_span_refusals():
+    magnitude = np.abs(tank_impedance(COARSE))
+    assert measure.peak_span(COARSE, magnitude, low=5.1e9, high=6.0e9) is None
+    assert measure.peak_span(COARSE, magnitude, low=4.99e9, high=5.08e9) is None
+    assert measure.peak_span(COARSE, two_tanks(COARSE)) is None
+
+
+@pytest.mark.parametrize("resistance", RESISTANCES)
+def test_response_peak_matches_full_sweep(resistance):
+    def response(frequency):
+        return np.abs(tank_impedance(frequency, resistance=resistance))
+
+    calls = []
+    centre, q, peak = trim.response_peak(tank_sweep(response, calls))
+    full_centre, full_q = measure.centre_and_q(FULL, response(FULL))
+    assert calls[0] == len(COARSE) and len(calls) == 2 and calls[1] < len(FULL) / 2
+    assert centre == pytest.approx(full_centre, rel=1e-12)
+    assert q == pytest.approx(full_q, rel=1e-9)
+    assert peak == pytest.approx(np.interp(full_centre, FULL, response(FULL)), rel=1e-12)
+    assert centre == pytest.approx(F_TANK, rel=2e-5)
+
+
+@pytest.mark.parametrize("upper_resistance", [0.8 * R_TANK, 1.2 * R_TANK])
+def test_response_peak_two_tanks_takes_full_sweep(upper_resistance):
+    def response(frequency):
+        return two_tanks(frequency, upper_resistance)
+
+    calls = []
+    centre, q, peak = trim.response_peak(tank_sweep(response, calls))
+    assert calls == [len(COARSE), len(FULL)]
+    assert (centre, q) == measure.centre_and_q(FULL, response(FULL))
+    higher = C_UPPER if upper_resistance > R_TANK else C_TANK
+    assert centre == pytest.approx(1 / (2 * math.pi * math.sqrt(L_TANK * higher)), rel=0.01)
+
+
+def test_response_peak_edge_takes_full_sweep():
+    def response(frequency):
+        return np.abs(tank_impedance(frequency, capacitance=0.65e-12))
+
+    calls = []
+    with pytest.raises(MeasurementError, match="edge"):
+        trim.response_peak(tank_sweep(response, calls))
+    assert calls == [len(COARSE), len(FULL)]
+
+
+def test_response_peak_garbled_sweep_raises():
+    def response(frequency):
+        return with_nan(np.abs(tank_impedance(frequency)), 40)
+
+    with pytest.raises(MeasurementError, match="NaN"):
+        trim.response_peak(tank_sweep(response, []))
 
 
 # ------------------------------------------------------------------------------
@@ -295,6 +389,14 @@ GARBLED = {
     "centre unsorted":         lambda: measure.centre_and_q(swapped(GRID), PEAK),
     "centre text":             lambda: measure.centre_and_q(GRID.astype(str), PEAK),
     "centre negative":         lambda: measure.centre_and_q(GRID, -PEAK),
+    "span missing":            lambda: measure.peak_span(None, PEAK),
+    "span truncated":          lambda: measure.peak_span(GRID, PEAK[:-1]),
+    "span short sweep":        lambda: measure.peak_span(GRID[:-200], PEAK[:-200]),
+    "span nan":                lambda: measure.peak_span(GRID, with_nan(PEAK, 430)),
+    "span unsorted":           lambda: measure.peak_span(swapped(GRID), PEAK),
+    "span text":               lambda: measure.peak_span(GRID.astype(str), PEAK),
+    "span negative":           lambda: measure.peak_span(GRID, -PEAK),
+    "span zero":               lambda: measure.peak_span(GRID, PEAK * 0),
     "gain missing":            lambda: measure.gain_db(None, 1.0),
     "gain empty":              lambda: measure.gain_db([], 1.0),
     "gain nan":                lambda: measure.gain_db(float("nan"), 1.0),
