@@ -141,6 +141,34 @@ def centre_and_q(frequency, magnitude, low=4.6e9, high=6.0e9):
     return centre, centre / (upper - lower)
 
 
+def q_upper_bound(frequency, magnitude, low=4.6e9, high=6.0e9):
+    """Highest loaded Q that a peak can have whose -3 dB points are not both in the window.
+
+    A missing lower point lies below low, so the bandwidth is more than
+    upper - low, and the same holds for a missing upper point.
+    """
+    low, high = _window(low, high)
+    frequency = _vector("frequency", frequency)
+    magnitude = _vector("magnitude", magnitude)
+    _same_length(frequency=frequency, magnitude=magnitude)
+    _increasing("frequency", frequency)
+    _covers(frequency, low, high)
+    inside = (frequency >= low) & (frequency <= high)
+    f = frequency[inside]
+    v = magnitude[inside]
+    top = int(np.argmax(v))
+    if top == 0 or top == len(v) - 1:
+        raise MeasurementError(f"peak at {f[top]:g} Hz lies on the window edge")
+    level = v[top] * HALF_POWER
+    below = np.flatnonzero(v[:top] < level)
+    above = top + np.flatnonzero(v[top:] < level)
+    if below.size and above.size:
+        raise MeasurementError("both -3 dB points lie in the window, so Q is measured, not bounded")
+    lower = _crossing(f[below[-1]], f[below[-1] + 1], v[below[-1]], v[below[-1] + 1], level) if below.size else low
+    upper = _crossing(f[above[0] - 1], f[above[0]], v[above[0] - 1], v[above[0]], level) if above.size else high
+    return float(f[top + 1] / (upper - lower))
+
+
 def peak_span(frequency, magnitude, low=4.6e9, high=6.0e9):
     """Span round the highest sample that holds both its -3 dB points, or None."""
     low, high = _window(low, high)

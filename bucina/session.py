@@ -126,10 +126,5 @@ class Session:
         self.command("destroy all")
         return vectors
 
-    def alter(self, **parameters):
-        for name, value in parameters.items():
-            self.command(f"alterparam {name}={value}")
-        self.command("reset")
-
     def destroy(self):
         self.command("remcirc")

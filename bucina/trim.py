@@ -101,6 +101,11 @@ class Point:
     q: float = math.nan
     gain_db: float = math.nan
 
+    @property
+    def reaches(self):
+        """Loaded Q at least 40. A point too wide to measure was bounded under 40."""
+        return math.isfinite(self.q) and self.q >= Q_TARGET
+
 
 @dataclass
 class Setting:
@@ -185,19 +190,32 @@ class AcBench:
         key = (bank, qcode)
         if key not in self._points:
             self._set(bank, qcode, EMF, 0)
-            centre, q, peak = response_peak(self.response)
+            try:
+                centre, q, peak = response_peak(self.response)
+            except measure.MeasurementError:
+                centre, q, peak = self._wide_peak()
             self._points[key] = Point(bank, qcode, centre, q, measure.gain_db(peak, EMF))
         return self._points[key]
+
+    def _wide_peak(self):
+        """A peak too wide for the window: its Q is left unknown once it is bounded under 40."""
+        start, stop, points = RESPONSE
+        frequency, magnitude = self.response(start, stop, points)
+        bound = measure.q_upper_bound(frequency, magnitude, start, stop)
+        if bound >= Q_TARGET:
+            raise measure.MeasurementError(f"a -3 dB point lies outside the window and Q may be up to {bound:.1f}")
+        top = int(np.argmax(magnitude))
+        return float(frequency[top]), math.nan, float(magnitude[top])
 
     def q40(self, bank):
         """Lowest code below onset whose loaded Q is at least 40, or 32."""
         onset = self.onset(bank)
-        if onset == 0 or self.point(bank, onset - 1).q < Q_TARGET:
+        if onset == 0 or not self.point(bank, onset - 1).reaches:
             return CODES
         low, high = -1, onset - 1
         while high - low > 1:
             middle = (low + high) // 2
-            if self.point(bank, middle).q >= Q_TARGET:
+            if self.point(bank, middle).reaches:
                 high = middle
             else:
                 low = middle

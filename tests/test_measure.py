@@ -62,6 +62,36 @@ def test_centre_and_q_ngspice(simulate):
     assert q == pytest.approx(Q_TANK, rel=1e-3)
 
 
+def wide_tank(centre, q):
+    """A tank of loaded Q q at centre, on the figure's 1 MHz grid."""
+    capacitance = 1 / ((2 * math.pi * centre) ** 2 * L_TANK)
+    resistance = q / math.sqrt(capacitance / L_TANK)
+    frequency = np.arange(4.6e9, 6.0e9 + 1, 1e6)
+    return frequency, np.abs(tank_impedance(frequency, resistance, L_TANK, capacitance))
+
+
+@pytest.mark.parametrize("centre", [4.75e9, 5.9e9])
+def test_wide_peak_is_bounded_over_its_true_q(centre):
+    frequency, magnitude = wide_tank(centre, 10)
+    with pytest.raises(MeasurementError, match="outside the window"):
+        measure.centre_and_q(frequency, magnitude)
+    bound = measure.q_upper_bound(frequency, magnitude)
+    assert 10 < bound < 20
+
+
+def test_q_bound_refuses_a_measurable_or_edge_peak():
+    frequency, magnitude = wide_tank(5.25e9, 40)
+    with pytest.raises(MeasurementError, match="measured"):
+        measure.q_upper_bound(frequency, magnitude)
+    frequency, magnitude = wide_tank(4.5e9, 10)
+    with pytest.raises(MeasurementError, match="edge"):
+        measure.q_upper_bound(frequency, magnitude)
+    with pytest.raises(MeasurementError):
+        measure.q_upper_bound(frequency[:-1], magnitude)
+    with pytest.raises(MeasurementError):
+        measure.q_upper_bound(frequency, np.full_like(magnitude, np.nan))
+
+
 def test_centre_and_q_refusals():
     frequency = np.arange(4.6e9, 6.0e9 + 1, 1e6)
     magnitude = np.abs(tank_impedance(frequency))
