@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bucina import measure, ngspice, trim                              # noqa: E402
 
 BAND       = (5.15e9, 5.35e9, 201)
-IDLE_STEP  = "5p"
+IDLE_STEP  = "100p"          # the idle run holds its operating point, so 5 ps gave the same mean
 IDLE_STOP  = "250n"
 IDLE_FROM  = 200e-9
 
@@ -69,6 +69,7 @@ def main():
         print(f"centre_err_{setting.target_mhz}_mhz = {error:.3f}")
     print(f"q_min = {min(s.point.q for s in settings):.3f}")
     print(f"gain_min_db = {min(s.point.gain_db for s in settings):.3f}")
+    print(f"gain_max_db = {max(s.point.gain_db for s in settings):.3f}")
     print(f"nf_max_db = {max(s.extra['nf_db'] for s in settings):.3f}")
     print(f"return_loss_min_db = {min(s.extra['return_loss_db'] for s in settings):.3f}")
 
