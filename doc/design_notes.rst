@@ -173,3 +173,114 @@ code 31.
 The brief code 31 lasts under 0.11 ns in every case, against a tank envelope time constant of
 2.4 ns. Scaling the first stage in full as well moved the skew to the input side and made it
 larger (94 ps down from bit 0 at tt), so the square-root taper was kept.
+
+12. Extraction lowered the span
+===============================
+
+The first ``signoff run signoff/core.toml`` on the drawn core gave 4804 to 5415 MHz for bank
+codes 31 and 0 at tt, against 4856 to 5567 MHz on the schematic of that day. Magic found about
+70 fF on each of TP and TN and 40 fF on each switch node of bit 4, which added to the fixed
+part of the tank and narrowed the ratio of the two ends as well as lowering them. Cutting the
+fixed capacitor alone would have lifted the bottom end past 4900 MHz, so each bank strip was
+made taller (4.9 to 5.7 um, 16 % more capacitance a bit) and the fixed capacitor was cut from
+28.8 to 27.1 um a side (1.24 to 1.11 pF). The ``span`` bench then gives 4862.6 and 5650.6 MHz.
+Strips of 5.3 um gave 4915 MHz at the bottom, and were not kept.
+
+13. Extracted fingers made every bench five times slower
+========================================================
+
+Magic writes one device a finger, 520 in the core against 73 instances in its schematic, and
+an AC sweep of the whole circuit took 0.66 s instead of 0.15 s. ``tools/fingers.py`` merges each
+group of equal parallel fingers into one instance with ``m``, with the junction areas and
+perimeters of every node shared out over the fingers, which leaves 98 instances. The kit's
+device passes ``m`` to the model as its multiplier and its mismatch scales with it, so the
+response at bank codes 0, 16 and 31 came out equal to the unmerged netlist to the last printed
+digit. A first merge into one device of many ``ng`` gave 27 % less capacitance on an off switch
+(7.4 fF against 10.2 fF for eight fingers), because the model treats the edges of a multi-finger
+device differently, and was dropped. The configurations name the merged netlist in their
+``extracted`` key, and ``layout/extract.toml`` feeds Magic's own extraction to the merge.
+
+14. Step of the wake-up transients
+==================================
+
+The ``startup`` and ``quiet`` benches were run at tt at four steps, each from a frozen copy of
+the tree with the schematic core. Both figures moved by well under 2 % from their 3 ps values
+and the positive control grew at every step, so 6 ps was chosen.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - ``settle_ns``
+     - ``idle_osc_mv``
+     - Control (mV)
+     - Startup CPU (s)
+     - Quiet CPU (s)
+   * - 3 ps
+     - 360.98
+     - 0.1689
+     - 351.0
+     - 594
+     - 751
+   * - 4 ps
+     - 360.96
+     - 0.1689
+     - 351.1
+     - 467
+     - 598
+   * - 5 ps
+     - 360.91
+     - 0.1695
+     - 351.2
+     - 364
+     - 473
+   * - 6 ps
+     - 360.82
+     - 0.1698
+     - 351.4
+     - 321
+     - 398
+
+At 6 ps the startup bench's check of the settled amplitude against the .ac gain reads 0.30 dB
+of its 1 dB allowance, against 0.01 dB at 3 ps, which fits the frequency shift of trapezoidal
+integration at a Q near 42.
+
+15. Trim search spent its time in resets
+========================================
+
+A profile of the tt search showed 59 % of its time in the ``reset`` that each ``alterparam``
+needs, 26 % in 1401-point sweeps and 14 % in conductance sweeps, so a coarse sweep followed by
+a fine one saved almost nothing at first. The search now sets its code and AC sources with
+``alter``, which needs no reset, and sweeps at 10 MHz before a 1 MHz sweep that spans both
+-3 dB points. Every setting and onset of the search stayed the same, and the centres moved by
+less than 0.1 Hz. ``margin`` at tt fell from 34 to 14 CPU-seconds on the schematic. The idle
+power transient of ``tune`` now steps at 100 ps, which gives 5.658 mW at tt as 5 ps did, and
+the bench fell from 77 to 17 CPU-seconds on the extracted core.
+
+16. A wide peak stopped the bank sweep
+======================================
+
+At slow_hot the ``bank`` bench stopped at bank code 31, because at a low Q code the lower -3 dB
+point of a peak near 4.7 GHz fell below the 4.6 GHz edge of the figure's window. The Q of such
+a peak cannot be measured there, but the bandwidth is then more than the distance from the
+upper -3 dB point to the edge, which bounds Q. The search now counts such a point as short of
+Q 40 when that bound is under 40, and stops with an error otherwise.
+
+17. Layout rule failures
+========================
+
+The first drawn blocks failed four rules of the kit's deck, and each was mended in the script.
+Single-finger PMOS PCells side by side each drew their own pSD with 0.13 um gaps (pSD.b), so
+one pSD rectangle now covers each row. A TopMetal1 pad 1.2 um from the fixed capacitor's top
+plate broke TM1.b and was moved under the TN rail. A short TopMetal2 connector left a notch of
+1.66 um against its rail (TM2.b) and now runs the height of its plate. A substrate tie 0.27 um
+from an NMOS gate would have broken pSD.j and was moved before the run. The first pair layout
+had 48 fF on each of TP and TN, and widening the gap between its drain and gate tracks from
+0.3 to 1 um took the TP to TN part from 14.8 to 8.3 fF.
+
+18. Schematic faults in the drawn core
+======================================
+
+With the core simulated from its layout, a slip in its schematic no longer moves any figure
+of the whole circuit. The planted fault with a pair gate on its own drain is therefore judged
+by the core's LVS in ``signoff/core.toml``.
