@@ -92,8 +92,8 @@ def _crossing(x0, x1, y0, y1, level):
 # ------------------------------------------------------------------------------
 # Centre and loaded Q
 # ------------------------------------------------------------------------------
-def centre_and_q(frequency, magnitude, low=4.6e9, high=6.0e9):
-    """Interpolated peak of |V| in the window and Q = fc / (f+3dB - f-3dB)."""
+def _response(frequency, magnitude, low, high):
+    """Checked frequency and magnitude vectors, cut to the window."""
     low, high = _window(low, high)
     frequency = _vector("frequency", frequency)
     magnitude = _vector("magnitude", magnitude)
@@ -106,11 +106,15 @@ def centre_and_q(frequency, magnitude, low=4.6e9, high=6.0e9):
     inside = np.flatnonzero((frequency >= low) & (frequency <= high))
     if inside.size < 5:
         raise MeasurementError(f"{inside.size} points in {low:g} to {high:g} Hz, too few")
-    step = np.max(np.diff(frequency[inside]))
+    return frequency[inside], magnitude[inside]
+
+
+def centre_and_q(frequency, magnitude, low=4.6e9, high=6.0e9):
+    """Interpolated peak of |V| in the window and Q = fc / (f+3dB - f-3dB)."""
+    f, v = _response(frequency, magnitude, low, high)
+    step = np.max(np.diff(f))
     if step > FINEST_GRID_HZ * (1 + 1e-6):
         raise MeasurementError(f"grid step {step:g} Hz in the window is coarser than 1 MHz")
-    f = frequency[inside]
-    v = magnitude[inside]
 
     # peak by parabola through three points
     top = int(np.argmax(v))
@@ -147,15 +151,7 @@ def q_upper_bound(frequency, magnitude, low=4.6e9, high=6.0e9):
     A missing lower point lies below low, so the bandwidth is more than
     upper - low, and the same holds for a missing upper point.
     """
-    low, high = _window(low, high)
-    frequency = _vector("frequency", frequency)
-    magnitude = _vector("magnitude", magnitude)
-    _same_length(frequency=frequency, magnitude=magnitude)
-    _increasing("frequency", frequency)
-    _covers(frequency, low, high)
-    inside = (frequency >= low) & (frequency <= high)
-    f = frequency[inside]
-    v = magnitude[inside]
+    f, v = _response(frequency, magnitude, low, high)
     top = int(np.argmax(v))
     if top == 0 or top == len(v) - 1:
         raise MeasurementError(f"peak at {f[top]:g} Hz lies on the window edge")
@@ -171,20 +167,7 @@ def q_upper_bound(frequency, magnitude, low=4.6e9, high=6.0e9):
 
 def peak_span(frequency, magnitude, low=4.6e9, high=6.0e9):
     """Span round the highest sample that holds both its -3 dB points, or None."""
-    low, high = _window(low, high)
-    frequency = _vector("frequency", frequency)
-    magnitude = _vector("magnitude", magnitude)
-    _same_length(frequency=frequency, magnitude=magnitude)
-    _increasing("frequency", frequency)
-    _covers(frequency, low, high)
-    if np.any(magnitude < 0):
-        raise MeasurementError("magnitude has negative values")
-
-    inside = np.flatnonzero((frequency >= low) & (frequency <= high))
-    if inside.size < 5:
-        raise MeasurementError(f"{inside.size} points in {low:g} to {high:g} Hz, too few")
-    f = frequency[inside]
-    v = magnitude[inside]
+    f, v = _response(frequency, magnitude, low, high)
     top = int(np.argmax(v))
     if v[top] <= 0:
         raise MeasurementError("peak magnitude is zero")

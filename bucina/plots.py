@@ -62,30 +62,26 @@ def bank_codes(results, path):
                   marker=".", label=corner)
     for target in trim.TARGETS_MHZ:
         axes.axhline(target / 1e3, color="0.7", linewidth=0.6)
-    axes.set_xlabel("bank code")
-    axes.set_ylabel("centre (GHz)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
-    return _save(figure, path)
+    return _save(figure, axes, "bank code", "centre (GHz)", path)
 
 
 def q_codes(results, path):
     """Loaded Q against Q code at each corner's 5250 setting, up to onset."""
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    for index, (corner, data) in enumerate(results.items()):
+    for corner, data in results.items():
         ladder = data["ladder"]
         line, = axes.plot([row["qcode"] for row in ladder], [row["q"] for row in ladder], marker=".",
                           label=f"{corner}: bank {data['ladder_bank']}, onset {data['onset']}")
         axes.axvline(data["onset"], color=line.get_color(), linestyle=":", linewidth=0.8)
     axes.axhline(trim.Q_TARGET, color="0.5", linewidth=0.6)
-    axes.set_xlabel("Q code")
-    axes.set_ylabel("loaded Q")
+    return _save(figure, axes, "Q code", "loaded Q", path)
+
+
+def _save(figure, axes, x_label, y_label, path):
+    axes.set_xlabel(x_label)
+    axes.set_ylabel(y_label)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7)
-    return _save(figure, path)
-
-
-def _save(figure, path):
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path)
