@@ -13,7 +13,7 @@ GROUPS = (
     ("pair",           "xdut.xcore.xresonator."),
     ("tail DAC",       "xdut.xcore.xqdac."),
     ("bank",           "xdut.xcore.xbank."),
-    ("core",           "xdut.xcore."),
+    ("core, other",    "xdut.xcore."),
     ("transformer",    "xdut.xtransformer."),
     ("input coils",    "xdut.xgatecoil."),
     ("input coils",    "xdut.xsourcecoil."),
@@ -23,10 +23,36 @@ GROUPS = (
     ("pad ESD",        "xesd"),
 )
 PREFIX = "onoise_"
+CORE   = "xdut.xcore."
 
 
-def group_of(device):
+def core_groups(netlist):
+    """Group of each instance of an extracted core, from the nets it touches."""
+    groups = {}
+    inside = False
+    for line in netlist.split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "core"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][:1] in ("x", "X"):
+            nets = [word.lower() for word in words[1:] if "=" not in word][:-1]
+            if any(net.startswith("xbank_") for net in nets):
+                groups[words[0].lower()] = "bank"
+            elif any(net.startswith("xqdac_") for net in nets):
+                groups[words[0].lower()] = "tail DAC"
+            elif "tail" in nets:
+                groups[words[0].lower()] = "pair"
+    return groups
+
+
+def group_of(device, extracted):
     path = device.split(".", 1)[1] if device[:2] in ("n.", "r.", "c.", "d.", "l.") else device
+    if path.startswith(CORE) and path[len(CORE):].split(".")[0] in extracted:
+        return extracted[path[len(CORE):].split(".")[0]]
     for name, prefix in GROUPS:
         if path.startswith(prefix):
             return name
@@ -44,6 +70,7 @@ def main():
     folder = ngspice.work_folder("noise")
     bench = trim.AcBench(folder, "noise")
     settings = bench.channels()
+    extracted = core_groups(ngspice.netlist_text())
 
     for setting in settings:
         centre = setting.point.centre
@@ -58,7 +85,7 @@ def main():
         shares = {}
         for name in names:
             density = bench.session.vector(name).real[0] ** 2
-            group = group_of(name[len(PREFIX):].lower())
+            group = group_of(name[len(PREFIX):].lower(), extracted)
             shares[group] = shares.get(group, 0.0) + density
         bench.session.command("destroy all")
 

@@ -284,3 +284,37 @@ had 48 fF on each of TP and TN, and widening the gap between its drain and gate 
 With the core simulated from its layout, a slip in its schematic no longer moves any figure
 of the whole circuit. The planted fault with a pair gate on its own drain is therefore judged
 by the core's LVS in ``signoff/core.toml``.
+
+19. Noise at slow_hot
+=====================
+
+The noise figure at slow_hot sits closest to its limit, so ``make noise`` (``benches/noise.py``
+at slow_hot, extracted core) splits the output noise at each channel's centre by device group.
+The table gives the shares at the 5170 MHz setting (bank 10, Q code 15), whose noise figure of
+9.42 dB is the highest of the three. The source resistor is left out, so the shares add up to
+the noise that the filter adds. The other two settings differ by under 2 points in every row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Share of the added output noise
+   * - transformer windings
+     - 34.9 %
+   * - cross-coupled pair
+     - 34.8 %
+   * - LNA devices and resistors
+     - 17.0 %
+   * - gate and source coils
+     - 7.7 %
+   * - bank switches and resistors
+     - 4.0 %
+   * - buffer
+     - 1.1 %
+   * - rest of the core
+     - 0.5 %
+   * - bias, pad ESD, tail DAC
+     - under 0.1 %
+
+Seven tenths of the added noise is the tank's own, which the LNA's gain does not hide. The
+tail DAC's noise is common to both sides of the tank and cancels at the differential output.
