@@ -74,6 +74,7 @@ def q_codes(results, path):
                           label=f"{corner}: bank {data['ladder_bank']}, onset {data['onset']}")
         axes.axvline(data["onset"], color=line.get_color(), linestyle=":", linewidth=0.8)
     axes.axhline(trim.Q_TARGET, color="0.5", linewidth=0.6)
+    axes.set_yscale("log")
     return _save(figure, axes, "Q code", "loaded Q", path)
 
 
