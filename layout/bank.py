@@ -28,61 +28,6 @@ TAP_Y        = 5.1
 SWITCH_Y     = 6.75
 RESISTOR_Y   = 3.91             # rhigh foot on the nand output line
 
-VIAS = {"Cont": (0.16, 0.18), "Via1": (0.19, 0.29), "Via2": (0.19, 0.29), "Via3": (0.19, 0.29),
-        "Via4": (0.19, 0.29), "TopVia1": (0.42, 0.42), "TopVia2": (0.9, 1.06)}
-STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5")
-
-
-# ------------------------------------------------------------------------------
-# Drawing helpers
-# ------------------------------------------------------------------------------
-class Drawing:
-    def __init__(self, layout, cell):
-        self.layout = layout
-        self.cell   = cell
-
-    def box(self, name, x0, y0, x1, y1, purpose=0):
-        self.cell.shapes(kit.layer(self.layout, name, purpose)).insert(
-            db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-    def vias(self, name, x0, y0, x1, y1):
-        """Centred array of cuts filling the box."""
-        size, space = VIAS[name]
-        columns = int((x1 - x0 + space) / (size + space) + 1e-6)
-        rows    = int((y1 - y0 + space) / (size + space) + 1e-6)
-        if columns < 1 or rows < 1:
-            raise ValueError(f"no room for {name} in {x0, y0, x1, y1}")
-        left   = (x0 + x1 - columns * size - (columns - 1) * space) / 2
-        bottom = (y0 + y1 - rows * size - (rows - 1) * space) / 2
-        for column in range(columns):
-            for row in range(rows):
-                x = round(left + column * (size + space), 3)
-                y = round(bottom + row * (size + space), 3)
-                self.box(name, x, y, x + size, y + size)
-
-    def pair(self, name, x0, y0, x1, y1):
-        """A box left of the axis and its mirror image."""
-        self.box(name, x0, y0, x1, y1)
-        self.box(name, -x0, y0, -x1, y1)
-
-    def stack(self, x0, y0, x1, y1, bottom="Metal1", top="Metal5"):
-        """Metals and vias between two layers of the Metal1 to Metal5 stack."""
-        layers = STACK[STACK.index(bottom):STACK.index(top) + 1]
-        for name in layers:
-            if name.startswith("Metal"):
-                self.box(name, x0, y0, x1, y1)
-            else:
-                self.vias(name, x0 + 0.06, y0 + 0.06, x1 - 0.06, y1 - 0.06)
-
-    def place(self, device, x, y, rotation=0):
-        self.cell.insert(db.DCellInstArray(device.cell_index(),
-                                           db.DCplxTrans(1, rotation, False, db.DVector(x, y))))
-        return device
-
-    def label(self, name, net, box):
-        self.box(name, box.left, box.bottom, box.right, box.top, purpose=2)
-        self.cell.shapes(kit.layer(self.layout, name, 2)).insert(db.DText(net, box.center().x, box.center().y))
-
 
 # ------------------------------------------------------------------------------
 # Bit logic, NAND of bit and enable and the gate driver
@@ -221,11 +166,11 @@ def connect_plate(drawing, side, inner, outer, bottom, top):
 # ------------------------------------------------------------------------------
 def draw(layout):
     cell = layout.create_cell("bank")
-    drawing = Drawing(layout, cell)
+    drawing = kit.Drawing(layout, cell)
     pins = {}
     lines = {"vss": [], "vdd": [], "en": []}
 
-    # bits from the smallest up, logic row under each switch
+    # bits from the smallest up
     row_bottom = 0.0
     for bit in (0, 1, 2, 3, 4):
         switch_bottom = row_bottom + SWITCH_Y

@@ -47,7 +47,7 @@ def tank_stack(drawing, x0, y0, x1, y1):
 # ------------------------------------------------------------------------------
 def draw(layout):
     cell = layout.create_cell("core")
-    drawing = bank.Drawing(layout, cell)
+    drawing = kit.Drawing(layout, cell)
     ports = {}
 
     # blocks, stacked on the axis
@@ -66,11 +66,11 @@ def draw(layout):
     drawing.place(bank_cell, 0, bank_dy)
     bank_pins = placed(bank_pins, bank_dy)
 
-    # tail from the qdac's top edge to the pair's bottom edge
+    # TAIL strap, qdac to pair
     lower, upper = qdac_pins["tail"][1], pair_pins["tail"][1]
     drawing.box("Metal4", upper.left, lower.bottom, upper.right, upper.top)
 
-    # TP and TN up from the pair's drain tracks into the bank's rails
+    # TP and TN stacks
     for net in ("tp", "tn"):
         pin, rail = pair_pins[net][1], bank_pins[net][1]
         stack_y = pin.top + (BANK_GAP - TANK_STACK) / 2
@@ -82,7 +82,7 @@ def draw(layout):
         drawing.box("TopMetal2", rail.left, stack_y, rail.right, rail.bottom + 1.0)
         ports[net] = ("TopMetal2", db.DBox(rail.left, rail.top - 2.0, rail.right, rail.top))
 
-    # VSS strap on the west side, fed from all three blocks
+    # VSS strap from all blocks
     strap_top = bank_pins["vss"][1].top
     drawing.box("Metal3", VSS_STRAP[0], VSS_BAR[0], VSS_STRAP[1], strap_top)
     qdac_vss = qdac_pins["vss"][1]
@@ -98,7 +98,7 @@ def draw(layout):
     drawing.vias("Via2", VSS_STRAP[0] + 0.06, bank_vss.bottom + 0.06, VSS_STRAP[1] - 0.06, bank_vss.top - 0.06)
     ports["vss"] = ("Metal3", db.DBox(VSS_STRAP[0], VSS_BAR[0], VSS_STRAP[1], VSS_BAR[0] + 1.0))
 
-    # VDD strap further west, from the qdac's drivers to the bank's logic
+    # VDD strap, qdac to bank
     qdac_vdd, bank_vdd = qdac_pins["vdd"][1], bank_pins["vdd"][1]
     drawing.box("Metal4", qdac_vdd.left, VDD_BAR[0], qdac_vdd.right, qdac_vdd.top)
     drawing.box("Metal4", VDD_STRAP[0], VDD_BAR[0], qdac_vdd.right, VDD_BAR[1])
@@ -107,7 +107,7 @@ def draw(layout):
     drawing.stack(VDD_STRAP[0], bank_vdd.bottom, VDD_STRAP[1], bank_vdd.top, "Metal2", "Metal4")
     ports["vdd"] = ("Metal4", db.DBox(VDD_STRAP[0], VDD_BAR[0], VDD_STRAP[1], VDD_BAR[0] + 1.0))
 
-    # code and bias inputs where the blocks bring them out
+    # code and bias inputs
     for net in ("qcode4", "qcode3", "qcode2", "qcode1", "qcode0", "qon", "vbn"):
         ports[net] = qdac_pins[net]
     for net in ("bank4", "bank3", "bank2", "bank1", "bank0", "en"):

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# kit.py  IHP PCell library set-up and GDS output
+# kit.py  IHP PCell library, drawing helpers and GDS output
 # ------------------------------------------------------------------------------
 import os
 import sys
@@ -13,7 +13,24 @@ import sg13g2_pycell_lib                                               # noqa: E
 
 DBU = 0.001
 
+# cut size and space
+VIAS = {"Cont":    (0.16, 0.18),
+        "Via1":    (0.19, 0.29),
+        "Via2":    (0.19, 0.29),
+        "Via3":    (0.19, 0.29),
+        "Via4":    (0.19, 0.29),
+        "TopVia1": (0.42, 0.42),
+        "TopVia2": (0.9,  1.06)}
+STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5")
 
+TIE_PITCH     = 0.34            # contact pitch along a tie row
+TIE_ENCLOSURE = 0.07            # Activ beyond the end contacts
+TIE_IMPLANT   = 0.03            # pSD beyond the tie's Activ
+
+
+# ------------------------------------------------------------------------------
+# Library
+# ------------------------------------------------------------------------------
 def new_layout():
     """An empty layout on the kit's technology, 1 nm database unit."""
     layout = db.Layout()
@@ -53,3 +70,90 @@ def write(layout, cell, path):
     options.select_cell(cell.cell_index())
     layout.write(str(path), options)
     return path
+
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+def middle(span):
+    """Centre of a (bottom, top) or (left, right) pair."""
+    return (span[0] + span[1]) / 2
+
+
+class Drawing:
+    """Shapes and instances in one cell, coordinates in um."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell   = cell
+        self.pins   = {}
+
+    def box(self, name, x0, y0, x1, y1, purpose=0):
+        self.cell.shapes(layer(self.layout, name, purpose)).insert(
+            db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def pair(self, name, x0, y0, x1, y1):
+        """A box left of the axis and its mirror image."""
+        self.box(name, x0, y0, x1, y1)
+        self.box(name, -x0, y0, -x1, y1)
+
+    def via(self, name, x, y):
+        """One cut centred on x, y."""
+        half = VIAS[name][0] / 2
+        self.box(name, x - half, y - half, x + half, y + half)
+
+    def vias(self, name, x0, y0, x1, y1):
+        """Centred array of cuts filling the box."""
+        size, space = VIAS[name]
+        columns = int((x1 - x0 + space) / (size + space) + 1e-6)
+        rows    = int((y1 - y0 + space) / (size + space) + 1e-6)
+        if columns < 1 or rows < 1:
+            raise ValueError(f"no room for {name} in {x0, y0, x1, y1}")
+        left   = (x0 + x1 - columns * size - (columns - 1) * space) / 2
+        bottom = (y0 + y1 - rows * size - (rows - 1) * space) / 2
+        for column in range(columns):
+            for row in range(rows):
+                x = round(left + column * (size + space), 3)
+                y = round(bottom + row * (size + space), 3)
+                self.box(name, x, y, x + size, y + size)
+
+    def stack(self, x0, y0, x1, y1, bottom="Metal1", top="Metal5"):
+        """Metals and vias between two layers of the Metal1 to Metal5 stack."""
+        layers = STACK[STACK.index(bottom):STACK.index(top) + 1]
+        for name in layers:
+            if name.startswith("Metal"):
+                self.box(name, x0, y0, x1, y1)
+            else:
+                self.vias(name, x0 + 0.06, y0 + 0.06, x1 - 0.06, y1 - 0.06)
+
+    def tie(self, x0, y0, x1, y1, implant=True):
+        """Tie row of Activ with one line of contacts, pSD for a substrate tie."""
+        self.box("Activ", x0, y0, x1, y1)
+        if implant:
+            self.box("pSD", x0 - TIE_IMPLANT, y0 - TIE_IMPLANT, x1 + TIE_IMPLANT, y1 + TIE_IMPLANT)
+        size, space = VIAS["Cont"]
+        count = int((x1 - x0 - 2 * TIE_ENCLOSURE + space) / TIE_PITCH)
+
+        # first contact on the 5 nm grid
+        first = round(((x0 + x1) / 2 - (count * TIE_PITCH - space) / 2) / 0.005) * 0.005
+        centre = middle((y0, y1))
+        for index in range(count):
+            x = first + TIE_PITCH * index
+            self.box("Cont", x, centre - size / 2, x + size, centre + size / 2)
+
+    def place(self, device, x, y, rotation=0):
+        self.cell.insert(db.DCellInstArray(device.cell_index(),
+                                           db.DCplxTrans(1, rotation, False, db.DVector(x, y))))
+        return device
+
+    def label(self, name, text, box, purpose=2):
+        """Pin box of a port, its text on the pin or the drawing purpose."""
+        self.box(name, box.left, box.bottom, box.right, box.top, purpose=2)
+        self.cell.shapes(layer(self.layout, name, purpose)).insert(db.DText(text, box.center().x, box.center().y))
+
+    def pin(self, name, text, x0, y0, x1, y1):
+        """Drawn port kept in pins under its lower-case name, text on the drawing purpose."""
+        box = db.DBox(x0, y0, x1, y1)
+        self.pins[text.lower()] = (name, box)
+        self.box(name, x0, y0, x1, y1)
+        self.label(name, text, box, purpose=0)

@@ -1,373 +1,406 @@
 # ------------------------------------------------------------------------------
 # qdac.py  Layout of the PTAT tail current DAC (cells/qdac.spice)
 # ------------------------------------------------------------------------------
-# From the top edge down:
-#   driver row: each two-inverter chain (NMOS under PMOS, one shared NWell with
-#               its VDD tie row) above its switch; its output drops in Metal3
-#               to the switch's g track. TAIL leaves through the row in a
-#               Metal4 strap to the top edge, centred.
-#   switch row: xs4 xsfix xs3 xs2 xs1 xs0 in that order, one kit PCell each:
-#               drains on the TAIL bus (Metal2 over the diffusion), gates by
-#               poly straps above to the g track, sources down to the s track
-#   source array: 5 rows x 25 unit fingers (nmos 2 um x 0.5 um, ng=1), one
-#               dummy column at each end; every row has a poly VBN strap below
-#               it, a Metal1 VSS rail over a substrate tie row, and a channel of
-#               Metal2 tracks, one per bit, above it
-#   bottom edge: QCODE4..0, QON and VDD in Metal4, VBN and VSS in Metal3
-# Common centroid: the array's cells have integer coordinates about its centre
-# cell. Each bit but fix and bit 0 is a set of point-symmetric pairs; fix is 11
-# pairs plus a zero-sum triple T and bit 0 is -T, so every bit's centroid is the
-# array's centre exactly. The seven spare cells (the centre and three
-# symmetric pairs at the ends of rows 0, 2 and 4) are dummies, like the end
-# columns: gate, source and drain on VSS.
-# Each bit's Metal3 riser climbs over the array from its tracks to its switch.
-#
-# Usage: python3 layout/qdac.py [out.gds]   (default build/gds/qdac.gds)
-# ------------------------------------------------------------------------------
+import itertools
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import kit                                                             # noqa: E402
-import klayout.db as db                                                # noqa: E402
+import kit
+from kit import middle
 
-BITS = ["fix", "4", "3", "2", "1", "0"]                  # track order in a channel
-FINGERS = {"fix": 25, "4": 48, "3": 24, "2": 12, "1": 6, "0": 3}
-SWITCH_NG = {"fix": 16, "4": 30, "3": 15, "2": 8, "1": 4, "0": 2}
-# driver chains: (stage 1 P w, ng), (stage 1 N w, ng), (stage 2 P w, ng), (stage 2 N w, ng)
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+BITS           = ["fix", "4", "3", "2", "1", "0"]                       # track order in a channel
+SWITCH_ORDER   = ["4", "fix", "3", "2", "1", "0"]                       # left to right
+FINGERS        = {"fix": 25, "4": 48, "3": 24, "2": 12, "1": 6, "0": 3}
+SWITCH_FINGERS = {"fix": 16, "4": 30, "3": 15, "2": 8,  "1": 4, "0": 2}
+INPUTS         = {"fix": "QON", "4": "QCODE4", "3": "QCODE3", "2": "QCODE2", "1": "QCODE1", "0": "QCODE0"}
+
+# stage 1 pmos, stage 1 nmos, stage 2 pmos, stage 2 nmos, each (w, ng)
 DRIVERS = {
-    "fix": (("3u", 2), ("1.5u", 1), ("16u", 8), ("8u", 4)),
-    "4": (("4u", 2), ("2u", 1), ("30u", 15), ("14u", 7)),
-    "3": (("3u", 2), ("1.5u", 1), ("14u", 7), ("7u", 4)),
-    "2": (("2u", 1), ("1u", 1), ("7.6u", 4), ("3.8u", 2)),
-    "1": (("1.4u", 1), ("0.7u", 1), ("3.8u", 2), ("1.9u", 1)),
-    "0": (("1u", 1), ("0.5u", 1), ("2u", 1), ("1u", 1)),
+    "fix": (("3u",   2), ("1.5u", 1), ("16u",  8), ("8u",   4)),
+    "4":   (("4u",   2), ("2u",   1), ("30u", 15), ("14u",  7)),
+    "3":   (("3u",   2), ("1.5u", 1), ("14u",  7), ("7u",   4)),
+    "2":   (("2u",   1), ("1u",   1), ("7.6u", 4), ("3.8u", 2)),
+    "1":   (("1.4u", 1), ("0.7u", 1), ("3.8u", 2), ("1.9u", 1)),
+    "0":   (("1u",   1), ("0.5u", 1), ("2u",   1), ("1u",   1)),
 }
-INPUT = {"fix": "QON", "4": "QCODE4", "3": "QCODE3", "2": "QCODE2", "1": "QCODE1", "0": "QCODE0"}
-SWITCH_ORDER = ["4", "fix", "3", "2", "1", "0"]          # left to right
 
-ROWS, COLS = 5, 25            # inner array; plus a dummy column at each end
-PX = 1.39                     # unit pitch: 1.18 um PCell + 0.21 um diffusion gap
-RP = 7.0                      # row pitch
-TRACK0, TRACK_P, TRACK_W = 2.45, 0.52, 0.26
-CP = 0.51                     # contact pitch at l = 0.13 um
+ROWS          = 5               # inner array, plus a dummy column at each end
+COLUMNS       = 25
+UNIT_PITCH    = 1.39            # 1.18 um PCell and a 0.21 um diffusion gap
+ROW_PITCH     = 7.0
+TRACK_START   = 2.45            # first bit track above its row
+TRACK_PITCH   = 0.52
+TRACK_WIDTH   = 0.26
+CONTACT_PITCH = 0.51            # at l = 0.13 um
 
-Y_SW = (ROWS - 1) * RP + TRACK0 + 5 * TRACK_P + TRACK_W + 0.5 + 1.3   # switch row origin
-Y_DRV = Y_SW + 4.5                       # driver row origin
-Y_TOP = Y_DRV + 6.4
-X_VBN, X_VSS, X_VDD = -23.6, 24.5, -24.5
-Y_BOT = -1.6
+SWITCH_Y = (ROWS - 1) * ROW_PITCH + TRACK_START + 5 * TRACK_PITCH + TRACK_WIDTH + 0.5 + 1.3
+DRIVER_Y = SWITCH_Y + 4.5
+PMOS_Y   = DRIVER_Y + 3.3
+TOP_Y    = DRIVER_Y + 6.4
+BOTTOM_Y = -1.6
+VBN_X    = -23.6
+VSS_X    = 24.5
+VDD_X    = -24.5
+
+SOURCE_TRACK = (SWITCH_Y - 1.3, SWITCH_Y - 0.7)
+TAIL_BUS     = (SWITCH_Y + 0.4, SWITCH_Y + 1.6)     # over the diffusion
+GATE_TRACK   = (SWITCH_Y + 2.75, SWITCH_Y + 3.15)
 
 
+def track_bottom(row_y, bit):
+    return row_y + TRACK_START + TRACK_PITCH * BITS.index(bit)
 
 
-def assign():
-    """Bit of each inner cell (r, c), or None for a spare."""
+# ------------------------------------------------------------------------------
+# Common centroid
+# ------------------------------------------------------------------------------
+def assign_cells():
+    """Bit of each inner cell (row, column), None for a spare.
+
+    Every bit but fix and bit 0 is a set of point-symmetric pairs about the
+    centre cell. Fix takes 11 pairs and a zero-sum triple, bit 0 takes the
+    triple's mirror image, so every bit's centroid is the array's centre exactly.
+    """
     cells = {}
-    rc, cc = ROWS // 2, COLS // 2
-    spares = [(0, 0), (2, 0), (4, 0)]
-    for r, c in spares:
-        cells[(r, c)] = None
-        cells[(ROWS - 1 - r, COLS - 1 - c)] = None
-    cells[(rc, cc)] = None
-    triple = [(0, 2), (1, -1), (-1, -1)]                  # zero-sum offsets
-    for dr, dc in triple:
-        cells[(rc + dr, cc + dc)] = "fix"
-        cells[(rc - dr, cc - dc)] = "0"
+    centre_row, centre_column = ROWS // 2, COLUMNS // 2
+
+    # spares, dummies like the end columns
+    for row, column in [(0, 0), (2, 0), (4, 0)]:
+        cells[(row, column)] = None
+        cells[(ROWS - 1 - row, COLUMNS - 1 - column)] = None
+    cells[(centre_row, centre_column)] = None
+
+    # zero-sum triple
+    for row, column in [(0, 2), (1, -1), (-1, -1)]:
+        cells[(centre_row + row, centre_column + column)] = "fix"
+        cells[(centre_row - row, centre_column - column)] = "0"
+
     pairs = []
-    for r in range(ROWS):
-        for c in range(COLS):
-            if (r, c) in cells:
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            if (row, column) in cells:
                 continue
-            mate = (ROWS - 1 - r, COLS - 1 - c)
-            if (r, c) < mate:
-                pairs.append(((r, c), mate))
+            mate = (ROWS - 1 - row, COLUMNS - 1 - column)
+            if (row, column) < mate:
+                pairs.append(((row, column), mate))
     need = {"fix": 11, "4": 24, "3": 12, "2": 6, "1": 3}
     assert len(pairs) == sum(need.values())
-    # spread: order the pairs by a bit-reversed column walk, then deal bits by deficit
-    pairs.sort(key=lambda p: (bin(p[0][1] + 32)[::-1], p[0][0]))
-    total = len(pairs)
-    given = {b: 0 for b in need}
-    for i, (a, b) in enumerate(pairs):
-        bit = max(need, key=lambda k: (need[k] * (i + 1) / total - given[k], need[k]))
+
+    # Walk the pairs in bit-reversed column order and deal each to the bit
+    # furthest behind its share, which spreads every bit across the array.
+    pairs.sort(key=lambda pair: (bin(pair[0][1] + 32)[::-1], pair[0][0]))
+    given = {bit: 0 for bit in need}
+    for index, (cell, mate) in enumerate(pairs):
+        bit = max(need, key=lambda k: (need[k] * (index + 1) / len(pairs) - given[k], need[k]))
         given[bit] += 1
-        cells[a] = bit
-        cells[b] = bit
-    for bit, n in FINGERS.items():
-        members = [rc_ for rc_, v in cells.items() if v == bit]
-        assert len(members) == n, (bit, len(members))
-        assert sum(r - rc for r, _ in members) == 0 and sum(c - cc for _, c in members) == 0, bit
+        cells[cell] = bit
+        cells[mate] = bit
+
+    for bit, count in FINGERS.items():
+        members = [cell for cell, owner in cells.items() if owner == bit]
+        assert len(members) == count, (bit, len(members))
+        assert sum(row - centre_row for row, _ in members) == 0, bit
+        assert sum(column - centre_column for _, column in members) == 0, bit
     return cells
 
 
-def draw(layout):
-    top = layout.create_cell("qdac")
-    pins = {}
-    names = ("Activ", "GatPoly", "Cont", "Metal1", "Metal2", "Metal3", "Metal4", "Via1", "Via2", "Via3",
-             "pSD", "NWell")
-    L = {n: kit.layer(layout, n) for n in names}
+# ------------------------------------------------------------------------------
+# Switch and driver placement
+# ------------------------------------------------------------------------------
+def switch_width(bit):
+    return SWITCH_FINGERS[bit] * CONTACT_PITCH + 0.30
 
-    def um(v):
-        return int(round(v * 1000))
 
-    def rect(name, x1, y1, x2, y2):
-        top.shapes(L[name]).insert(db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
+def chain_width(bit):
+    first, _, second, _ = DRIVERS[bit]
+    return 0.6 + first[1] * CONTACT_PITCH + 1.02 + second[1] * CONTACT_PITCH + 0.45
 
-    def via(name, xc, yc):
-        rect(name, xc - 0.095, yc - 0.095, xc + 0.095, yc + 0.095)
 
-    def place(cell, x, y):
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(y))))
+def source_extension(bit):
+    """The last switch's source track runs on past it, to leave its riser room."""
+    return 2.0 if bit == SWITCH_ORDER[-1] else 0.0
 
-    def port(layer_name, text, x1, y1, x2, y2):
-        pins[text.lower()] = (layer_name, db.DBox(x1, y1, x2, y2))
-        rect(layer_name, x1, y1, x2, y2)
-        top.shapes(kit.layer(layout, layer_name, 2)).insert(db.Box(um(x1), um(y1), um(x2), um(y2)))
-        top.shapes(L[layer_name]).insert(db.Text(text, db.Trans(um((x1 + x2) / 2), um((y1 + y2) / 2))))
 
-    def tie_row(x1, x2, yc, implant):
-        """Substrate (pSD) or well (n+) tie strip under a Metal1 rail centred at yc."""
-        rect("Activ", x1, yc - 0.15, x2, yc + 0.15)
-        if implant:
-            rect("pSD", x1 - 0.03, yc - 0.18, x2 + 0.03, yc + 0.18)
-        n = int((x2 - x1 - 0.14 + 0.18) / 0.34)
-        c0 = round(((x1 + x2) / 2 - (n * 0.34 - 0.18) / 2) / 0.005) * 0.005
-        for k in range(n):
-            rect("Cont", c0 + 0.34 * k, yc - 0.08, c0 + 0.34 * k + 0.16, yc + 0.08)
+def place_columns():
+    """Switch left edges, driver outputs and driver starts, centred on the axis.
 
-    # ==== switch row and driver row placement ===================================
-    sw_w = {b: SWITCH_NG[b] * CP + 0.30 for b in BITS}
+    Chains pack left to right and each switch sits over its chain's output.
+    """
+    switch_x, output_x = {}, {}
+    chain_end = switch_end = None
+    for bit in SWITCH_ORDER:
+        if chain_end is None:
+            output = chain_width(bit)
+            left = output + 0.3 - switch_width(bit)
+        else:
+            output = chain_end + 0.8 + chain_width(bit)
+            left = max(switch_end + 1.0, output + 0.3 - switch_width(bit))
+        output = max(output, left + 0.3)
+        switch_x[bit], output_x[bit] = left, output
+        chain_end, switch_end = output, left + switch_width(bit)
 
-    def chain_width(b):
-        (p1, n1, p2, n2) = DRIVERS[b]
-        return 0.6 + p1[1] * CP + 1.02 + p2[1] * CP + 0.45
+    # centre
+    low = min(min(switch_x.values()), min(output_x[bit] - chain_width(bit) for bit in BITS))
+    high = max(switch_end, chain_end)
+    shift = round(-(low + high) / 2, 2)
+    for bit in BITS:
+        switch_x[bit] += shift
+        output_x[bit] += shift
 
-    # chains packed left to right; each switch placed over its chain's output riser
-    sw_x, drv_out = {}, {}
-    chain_end, sw_end = -1e9, -1e9
-    for b in SWITCH_ORDER:
-        xo = chain_end + 0.8 + chain_width(b) if chain_end > -1e8 else chain_width(b)
-        a_k = max(sw_end + 1.0, xo + 0.3 - sw_w[b]) if sw_end > -1e8 else xo + 0.3 - sw_w[b]
-        xo = max(xo, a_k + 0.3)
-        sw_x[b], drv_out[b] = a_k, xo
-        chain_end, sw_end = xo, a_k + sw_w[b]
-    lo = min(min(sw_x.values()), min(drv_out[b] - chain_width(b) for b in BITS))
-    hi = max(sw_end, chain_end)
-    shift = round(-(lo + hi) / 2, 2)
-    for b in BITS:
-        sw_x[b] += shift
-        drv_out[b] += shift
-    drv_x0 = {}
-    for b in SWITCH_ORDER:
-        p1, n1, p2, n2 = DRIVERS[b]
-        x0_2 = drv_out[b] - 0.45 - p2[1] * CP
-        drv_x0[b] = x0_2 - 1.02 - p1[1] * CP
+    start_x = {}
+    for bit in SWITCH_ORDER:
+        first, _, second, _ = DRIVERS[bit]
+        second_x = output_x[bit] - 0.45 - second[1] * CONTACT_PITCH
+        start_x[bit] = second_x - 1.02 - first[1] * CONTACT_PITCH
+    return switch_x, output_x, start_x
 
-    # ==== bit risers ===========================================================
-    def s_ext(b):
-        """The last switch's s track runs on past it, to leave its riser room."""
-        return 2.0 if b == SWITCH_ORDER[-1] else 0.0
 
-    forbidden = [drv_x0[b] - 0.4 for b in BITS] + [drv_out[b] for b in BITS]
-    bit_x = {}
-    for b in SWITCH_ORDER:
-        a_k, b_k = sw_x[b] + 0.4, sw_x[b] + sw_w[b] - 0.4 + s_ext(b)
-        mid = (a_k + b_k) / 2
-        cands = [a_k + 0.05 * i for i in range(int((b_k - a_k) / 0.05) + 1)]
-        cands = [c for c in cands if all(abs(c - f) >= 0.6 for f in forbidden + list(bit_x.values()))]
-        assert cands, (b, a_k, b_k, forbidden)
-        bit_x[b] = min(cands, key=lambda c: abs(c - mid))
+def place_risers(switch_x, output_x, start_x):
+    """Metal3 riser of each bit, nearest its switch's middle and clear of the driver risers."""
+    forbidden = [start_x[bit] - 0.4 for bit in BITS] + [output_x[bit] for bit in BITS]
+    riser_x = {}
+    for bit in SWITCH_ORDER:
+        low = switch_x[bit] + 0.4
+        high = switch_x[bit] + switch_width(bit) - 0.4 + source_extension(bit)
+        centre = (low + high) / 2
+        taken = forbidden + list(riser_x.values())
+        candidates = [low + 0.05 * step for step in range(int((high - low) / 0.05) + 1)]
+        candidates = [x for x in candidates if all(abs(x - other) >= 0.6 for other in taken)]
+        assert candidates, (bit, low, high, forbidden)
+        riser_x[bit] = min(candidates, key=lambda x: abs(x - centre))
+    return riser_x
 
-    # ==== source array ===========================================================
-    cells = assign()
-    ncol = COLS + 2
-    xa = -(ncol * PX - 0.21) / 2          # left edge of column 0's diffusion
+
+# ------------------------------------------------------------------------------
+# Source array
+# ------------------------------------------------------------------------------
+def draw_array(drawing, layout, cells, riser_x):
+    columns = COLUMNS + 2
+    left = -(columns * UNIT_PITCH - 0.21) / 2         # column 0's diffusion
     unit = kit.device(layout, "nmos", w="2u", l="0.5u", ng="1")
-    track_x1 = min(xa, min(bit_x.values()) - 0.4)
-    track_x2 = max(-xa, max(bit_x.values()) + 0.4)
-    for r in range(ROWS):
-        y0 = r * RP
+    track_left = min(left, min(riser_x.values()) - 0.4)
+    track_right = max(-left, max(riser_x.values()) + 0.4)
+    for row in range(ROWS):
+        row_y = row * ROW_PITCH
         row_bits = set()
         dummy = []
-        for col in range(ncol):
-            xc = xa + col * PX
-            place(unit, xc, y0)
-            bit = cells.get((r, col - 1)) if 1 <= col <= COLS else None
+        for column in range(columns):
+            x = left + column * UNIT_PITCH
+            drawing.place(unit, x, row_y)
+            bit = cells.get((row, column - 1)) if 1 <= column <= COLUMNS else None
             dummy.append(bit is None)
-            xs, xg, xd = xc + 0.15, xc + 0.59, xc + 1.03
-            rect("Metal1", xs - 0.105, y0 - 0.9, xs + 0.105, y0 + 0.1)          # source to VSS
+            source, gate, drain = x + 0.15, x + 0.59, x + 1.03
+            drawing.box("Metal1", source - 0.105, row_y - 0.9, source + 0.105, row_y + 0.1)       # source to VSS
             if bit is None:
-                rect("GatPoly", xc + 0.34, y0 - 0.48, xc + 0.84, y0 - 0.18)
-                rect("Cont", xg - 0.08, y0 - 0.41, xg + 0.08, y0 - 0.25)
-                rect("Metal1", xs - 0.105, y0 - 0.46, xd + 0.105, y0 - 0.20)
-                rect("Metal1", xd - 0.105, y0 - 0.9, xd + 0.105, y0 + 0.1)      # drain to VSS
+                # dummy gate and drain to VSS
+                drawing.box("GatPoly", x + 0.34, row_y - 0.48, x + 0.84, row_y - 0.18)
+                drawing.box("Cont", gate - 0.08, row_y - 0.41, gate + 0.08, row_y - 0.25)
+                drawing.box("Metal1", source - 0.105, row_y - 0.46, drain + 0.105, row_y - 0.20)
+                drawing.box("Metal1", drain - 0.105, row_y - 0.9, drain + 0.105, row_y + 0.1)
             else:
+                # drain to its bit track
                 row_bits.add(bit)
-                k = BITS.index(bit)
-                yt = y0 + TRACK0 + TRACK_P * k + TRACK_W / 2
-                rect("Metal1", xd - 0.105, y0 + 1.9, xd + 0.105, yt + 0.145)
-                via("Via1", xd, yt)
-                # VBN: strap contact and via to the row's VBN line
-                rect("Cont", xg - 0.08, y0 - 0.41, xg + 0.08, y0 - 0.25)
-                rect("Metal1", xg - 0.145, y0 - 0.52, xg + 0.145, y0 - 0.16)
-                via("Via1", xg, y0 - 0.33)
-        # poly VBN straps over runs of live cells
-        col = 0
-        while col < ncol:
-            if dummy[col]:
-                col += 1
-                continue
-            start = col
-            while col < ncol and not dummy[col]:
-                col += 1
-            rect("GatPoly", xa + start * PX + 0.34, y0 - 0.48, xa + (col - 1) * PX + 0.84, y0 - 0.18)
-        # rails and lines
-        rect("Metal1", xa, y0 - 1.4, X_VSS + 0.3, y0 - 0.9)                 # VSS rail
-        tie_row(xa + 0.1, -xa - 0.1, y0 - 1.15, True)
-        rect("Metal2", X_VBN - 0.3, y0 - 0.53, -xa, y0 - 0.13)               # VBN line
-        via("Via2", X_VBN, y0 - 0.33)
-        via("Via1", X_VSS, y0 - 1.15)                                        # VSS to its riser
-        rect("Metal2", X_VSS - 0.3, y0 - 1.4, X_VSS + 0.3, y0 - 0.9)
-        via("Via2", X_VSS, y0 - 1.15)
+                track = track_bottom(row_y, bit) + TRACK_WIDTH / 2
+                drawing.box("Metal1", drain - 0.105, row_y + 1.9, drain + 0.105, track + 0.145)
+                drawing.via("Via1", drain, track)
+
+                # gate to the VBN line
+                drawing.box("Cont", gate - 0.08, row_y - 0.41, gate + 0.08, row_y - 0.25)
+                drawing.box("Metal1", gate - 0.145, row_y - 0.52, gate + 0.145, row_y - 0.16)
+                drawing.via("Via1", gate, row_y - 0.33)
+
+        # VBN poly over runs of live cells
+        for live, run in itertools.groupby(range(columns), key=lambda column: not dummy[column]):
+            run = list(run)
+            if live:
+                drawing.box("GatPoly", left + run[0] * UNIT_PITCH + 0.34, row_y - 0.48,
+                            left + run[-1] * UNIT_PITCH + 0.84, row_y - 0.18)
+
+        # VSS rail and tie
+        drawing.box("Metal1", left, row_y - 1.4, VSS_X + 0.3, row_y - 0.9)
+        drawing.tie(left + 0.1, row_y - 1.15 - 0.15, -left - 0.1, row_y - 1.15 + 0.15)
+        drawing.via("Via1", VSS_X, row_y - 1.15)
+        drawing.box("Metal2", VSS_X - 0.3, row_y - 1.4, VSS_X + 0.3, row_y - 0.9)
+        drawing.via("Via2", VSS_X, row_y - 1.15)
+
+        # VBN line
+        drawing.box("Metal2", VBN_X - 0.3, row_y - 0.53, -left, row_y - 0.13)
+        drawing.via("Via2", VBN_X, row_y - 0.33)
+
+        # bit tracks
         for bit in row_bits:
-            k = BITS.index(bit)
-            ylo = y0 + TRACK0 + TRACK_P * k
-            rect("Metal2", track_x1, ylo, track_x2, ylo + TRACK_W)
-            via("Via2", bit_x[bit], ylo + TRACK_W / 2)
+            bottom = track_bottom(row_y, bit)
+            drawing.box("Metal2", track_left, bottom, track_right, bottom + TRACK_WIDTH)
+            drawing.via("Via2", riser_x[bit], bottom + TRACK_WIDTH / 2)
 
-    # ==== driver row ==============================================================
-    yd = Y_DRV
-    yP = yd + 3.3
-    row_x1 = min(drv_x0.values()) - 1.0
-    row_x2 = max(drv_out.values()) + 0.8
-    rect("Metal1", row_x1, yd - 1.0, X_VSS + 0.3, yd - 0.5)                    # VSS rail
-    tie_row(row_x1 + 0.1, row_x2 - 0.1, yd - 0.75, True)
-    rect("Metal2", X_VSS - 0.3, yd - 1.0, X_VSS + 0.3, yd - 0.5)
-    via("Via1", X_VSS, yd - 0.75)
-    via("Via2", X_VSS, yd - 0.75)
-    rect("NWell", X_VDD - 0.5, yd + 2.95, row_x2 + 0.5, yd + 6.4)
-    rect("Metal1", X_VDD - 0.3, yd + 5.6, row_x2, yd + 6.1)                  # VDD rail
-    tie_row(X_VDD - 0.2, row_x2 - 0.2, yd + 5.85, False)
-    rect("Metal2", X_VDD - 0.3, yd + 5.6, X_VDD + 0.3, yd + 6.1)
-    rect("Metal3", X_VDD - 0.3, yd + 5.6, X_VDD + 0.3, yd + 6.1)
-    via("Via1", X_VDD, yd + 5.85)
-    via("Via2", X_VDD, yd + 5.85)
-    via("Via3", X_VDD, yd + 5.85)
-    rect("Metal4", X_VDD - 0.3, Y_BOT, X_VDD + 0.3, yd + 6.1)
 
-    def inverter(x0, p, n):
-        """Stage with column 0 at x0; returns the x of its last column."""
-        (wp, ngp), (wn, ngn) = p, n
-        wpn, wnn = float(wp[:-1]) / ngp, float(wn[:-1]) / ngn
-        place(kit.device(layout, "nmos", w=wn, l="0.13u", ng=str(ngn)), x0 - 0.15, yd + 2.0 - wnn)
-        place(kit.device(layout, "pmos", w=wp, l="0.13u", ng=str(ngp)), x0 - 0.15, yP)
-        # gates: strap between the rows, P gates brought down to it
-        x_last = x0 + ngp * CP
-        rect("GatPoly", x0 - 0.15, yd + 2.18, x_last - 0.19, yd + 2.50)
-        for g in range(1, ngp + 1):
-            xg = x0 + (g - 1) * CP + 0.255
-            rect("GatPoly", xg - 0.065, yd + 2.40, xg + 0.065, yP - 0.10)
-        rect("Cont", x0 - 0.08, yd + 2.26, x0 + 0.08, yd + 2.42)
-        rect("Metal1", x0 - 0.16, yd + 2.19, x0 + 0.16, yd + 2.49)
-        via("Via1", x0, yd + 2.34)
-        rect("Metal2", x0 - 0.145, yd + 2.21, x0 + 0.145, yd + 2.47)
-        # sources and outputs
-        for j in range(ngp + 1):
-            xj = x0 + j * CP
-            if j % 2 == 0:
-                if j <= ngn:
-                    rect("Metal1", xj - 0.1, yd - 0.5, xj + 0.1, yd + 2.0 - wnn + 0.1)
-                rect("Metal1", xj - 0.1, yP + wpn - 0.1, xj + 0.1, yd + 5.6)
-            else:
-                ylo = yd + 1.9 if j <= ngn else yd + 2.75
-                rect("Metal1", xj - 0.105, ylo, xj + 0.105, yP + 0.1)
-                via("Via1", xj, yd + 2.95)
-        rect("Metal2", x0 + CP - 0.145, yd + 2.75, x_last + 0.6, yd + 3.15)
-        return x_last
+# ------------------------------------------------------------------------------
+# Driver row
+# ------------------------------------------------------------------------------
+def draw_inverter(drawing, layout, x0, pmos, nmos):
+    """One stage with its first column at x0, returns the x of its last column."""
+    (pmos_width, pmos_fingers), (nmos_width, nmos_fingers) = pmos, nmos
+    pmos_finger = float(pmos_width[:-1]) / pmos_fingers
+    nmos_finger = float(nmos_width[:-1]) / nmos_fingers
+    drawing.place(kit.device(layout, "nmos", w=nmos_width, l="0.13u", ng=str(nmos_fingers)),
+                  x0 - 0.15, DRIVER_Y + 2.0 - nmos_finger)
+    drawing.place(kit.device(layout, "pmos", w=pmos_width, l="0.13u", ng=str(pmos_fingers)), x0 - 0.15, PMOS_Y)
 
-    for b in BITS:
-        p1, n1, p2, n2 = DRIVERS[b]
-        x0 = drv_x0[b]
-        x_last1 = inverter(x0, p1, n1)
-        x0_2 = x_last1 + 1.02
-        x_last2 = inverter(x0_2, p2, n2)
+    # gate strap between the rows, pmos gates down to it
+    last = x0 + pmos_fingers * CONTACT_PITCH
+    drawing.box("GatPoly", x0 - 0.15, DRIVER_Y + 2.18, last - 0.19, DRIVER_Y + 2.50)
+    for finger in range(1, pmos_fingers + 1):
+        gate = x0 + (finger - 1) * CONTACT_PITCH + 0.255
+        drawing.box("GatPoly", gate - 0.065, DRIVER_Y + 2.40, gate + 0.065, PMOS_Y - 0.10)
+    drawing.box("Cont", x0 - 0.08, DRIVER_Y + 2.26, x0 + 0.08, DRIVER_Y + 2.42)
+    drawing.box("Metal1", x0 - 0.16, DRIVER_Y + 2.19, x0 + 0.16, DRIVER_Y + 2.49)
+    drawing.via("Via1", x0, DRIVER_Y + 2.34)
+    drawing.box("Metal2", x0 - 0.145, DRIVER_Y + 2.21, x0 + 0.145, DRIVER_Y + 2.47)
+
+    # sources and outputs
+    for column in range(pmos_fingers + 1):
+        x = x0 + column * CONTACT_PITCH
+        if column % 2 == 0:
+            if column <= nmos_fingers:
+                drawing.box("Metal1", x - 0.1, DRIVER_Y - 0.5, x + 0.1, DRIVER_Y + 2.0 - nmos_finger + 0.1)
+            drawing.box("Metal1", x - 0.1, PMOS_Y + pmos_finger - 0.1, x + 0.1, DRIVER_Y + 5.6)
+        else:
+            bottom = DRIVER_Y + 1.9 if column <= nmos_fingers else DRIVER_Y + 2.75
+            drawing.box("Metal1", x - 0.105, bottom, x + 0.105, PMOS_Y + 0.1)
+            drawing.via("Via1", x, DRIVER_Y + 2.95)
+    drawing.box("Metal2", x0 + CONTACT_PITCH - 0.145, DRIVER_Y + 2.75, last + 0.6, DRIVER_Y + 3.15)
+    return last
+
+
+def draw_drivers(drawing, layout, output_x, start_x):
+    row_left = min(start_x.values()) - 1.0
+    row_right = max(output_x.values()) + 0.8
+
+    # VSS rail and tie
+    drawing.box("Metal1", row_left, DRIVER_Y - 1.0, VSS_X + 0.3, DRIVER_Y - 0.5)
+    drawing.tie(row_left + 0.1, DRIVER_Y - 0.75 - 0.15, row_right - 0.1, DRIVER_Y - 0.75 + 0.15)
+    drawing.box("Metal2", VSS_X - 0.3, DRIVER_Y - 1.0, VSS_X + 0.3, DRIVER_Y - 0.5)
+    drawing.via("Via1", VSS_X, DRIVER_Y - 0.75)
+    drawing.via("Via2", VSS_X, DRIVER_Y - 0.75)
+
+    # well, VDD rail and well tie
+    drawing.box("NWell", VDD_X - 0.5, DRIVER_Y + 2.95, row_right + 0.5, DRIVER_Y + 6.4)
+    drawing.box("Metal1", VDD_X - 0.3, DRIVER_Y + 5.6, row_right, DRIVER_Y + 6.1)
+    drawing.tie(VDD_X - 0.2, DRIVER_Y + 5.85 - 0.15, row_right - 0.2, DRIVER_Y + 5.85 + 0.15, implant=False)
+    drawing.box("Metal2", VDD_X - 0.3, DRIVER_Y + 5.6, VDD_X + 0.3, DRIVER_Y + 6.1)
+    drawing.box("Metal3", VDD_X - 0.3, DRIVER_Y + 5.6, VDD_X + 0.3, DRIVER_Y + 6.1)
+    for name in ("Via1", "Via2", "Via3"):
+        drawing.via(name, VDD_X, DRIVER_Y + 5.85)
+    drawing.box("Metal4", VDD_X - 0.3, BOTTOM_Y, VDD_X + 0.3, DRIVER_Y + 6.1)
+
+    for bit in BITS:
+        first, first_n, second, second_n = DRIVERS[bit]
+        x0 = start_x[bit]
+        second_x = draw_inverter(drawing, layout, x0, first, first_n) + 1.02
+        last = draw_inverter(drawing, layout, second_x, second, second_n)
+
         # stage 1 output to stage 2 input
-        rect("Metal2", x0 + CP - 0.145, yd + 2.75, x0_2 + 0.15, yd + 3.15)
-        rect("Metal2", x0_2 - 0.15, yd + 2.21, x0_2 + 0.15, yd + 3.15)
-        # input: Metal2 to Metal4, down to the bottom edge
-        rect("Metal2", x0 - 0.6, yd + 2.21, x0 + 0.145, yd + 2.47)
-        xi = x0 - 0.4
-        via("Via2", xi, yd + 2.34)
-        rect("Metal3", xi - 0.2, yd + 2.14, xi + 0.2, yd + 2.54)
-        via("Via3", xi, yd + 2.34)
-        rect("Metal4", xi - 0.2, Y_BOT, xi + 0.2, yd + 2.54)
-        port("Metal4", INPUT[b], xi - 0.2, Y_BOT, xi + 0.2, Y_BOT + 0.6)
-        # output: up in Metal4 to the switch's g track
-        xo = drv_out[b]
-        assert abs(xo - (x_last2 + 0.45)) < 1e-6
-        via("Via2", xo, yd + 2.95)
+        drawing.box("Metal2", x0 + CONTACT_PITCH - 0.145, DRIVER_Y + 2.75, second_x + 0.15, DRIVER_Y + 3.15)
+        drawing.box("Metal2", second_x - 0.15, DRIVER_Y + 2.21, second_x + 0.15, DRIVER_Y + 3.15)
 
-    # ==== switch row ==============================================================
-    ys = Y_SW
-    S_TRK = (ys - 1.3, ys - 0.7)
-    T_BUS = (ys + 0.4, ys + 1.6)          # over the diffusion
-    G_TRK = (ys + 2.75, ys + 3.15)
-    for b in BITS:
-        ng = SWITCH_NG[b]
-        x_left = sw_x[b]
-        place(kit.device(layout, "nmos", w=f"{2 * ng}u", l="0.13u", ng=str(ng)), x_left, ys)
-        x_right = x_left + sw_w[b]
-        for j in range(ng + 1):
-            xj = x_left + 0.15 + j * CP
-            if j % 2 == 0:        # source side: down to s
-                rect("Metal1", xj - 0.13, S_TRK[0] + 0.1, xj + 0.13, ys + 0.2)
-                via("Via1", xj, (S_TRK[0] + S_TRK[1]) / 2)
-            else:                 # drain side: TAIL over the diffusion, gate strap above it
-                rect("Metal1", xj - 0.105, T_BUS[0] - 0.06, xj + 0.105, T_BUS[1] + 0.06)
-                for k in (-1, 0, 1):
-                    via("Via1", xj, (T_BUS[0] + T_BUS[1]) / 2 + 0.41 * k)
-                right = 0.32 if j + 1 <= ng else 0.15
-                rect("GatPoly", xj - 0.32, ys + 2.18, xj + right, ys + 2.48)
-                rect("Cont", xj - 0.08, ys + 2.25, xj + 0.08, ys + 2.41)
-                rect("Metal1", xj - 0.13, ys + 2.20, xj + 0.13, G_TRK[1] - 0.05)
-                via("Via1", xj, (G_TRK[0] + G_TRK[1]) / 2)
-        rect("Metal2", x_left, G_TRK[0], x_right, G_TRK[1])
-        rect("Metal2", x_left, S_TRK[0], x_right + s_ext(b), S_TRK[1])
-        # bit riser
-        xb = bit_x[b]
-        k = BITS.index(b)
-        y_first = min(r * RP for r in range(ROWS) if b in {cells.get((r, c)) for c in range(COLS)})
-        rect("Metal3", xb - 0.15, y_first + TRACK0 + TRACK_P * k, xb + 0.15, S_TRK[1])
-        via("Via2", xb, (S_TRK[0] + S_TRK[1]) / 2)
-        # gate: straight down from its driver in Metal3
-        xo = drv_out[b]
-        yg = (G_TRK[0] + G_TRK[1]) / 2
-        rect("Metal3", xo - 0.2, yg - 0.2, xo + 0.2, Y_DRV + 3.15)
-        via("Via2", xo, yg)
-    x_t1 = min(sw_x.values())
-    x_t2 = max(sw_x[b] + sw_w[b] for b in BITS)
-    rect("Metal2", x_t1, T_BUS[0], x_t2, T_BUS[1])
-    # TAIL leaves at the top edge: a Metal4 strap from the bus over the drivers
-    inputs = [drv_x0[b] - 0.4 for b in BITS]
-    x_t = min((0.05 * i for i in range(-100, 101)),
-              key=lambda x: (any(abs(x - xi) < 1.0 + 0.2 + 0.3 for xi in inputs), abs(x)))
-    assert not any(abs(x_t - xi) < 1.5 for xi in inputs)
-    for kx in (-0.63, -0.21, 0.21, 0.63):
-        for ky in (-0.41, 0.0, 0.41):
-            via("Via2", x_t + kx, (T_BUS[0] + T_BUS[1]) / 2 + ky)
-            via("Via3", x_t + kx, (T_BUS[0] + T_BUS[1]) / 2 + ky)
-    rect("Metal3", x_t - 0.8, T_BUS[0], x_t + 0.8, T_BUS[1])
-    rect("Metal4", x_t - 1.0, T_BUS[0], x_t + 1.0, Y_TOP)
-    port("Metal4", "TAIL", x_t - 1.0, Y_TOP - 0.6, x_t + 1.0, Y_TOP)
+        # input down to the bottom edge in Metal4
+        drawing.box("Metal2", x0 - 0.6, DRIVER_Y + 2.21, x0 + 0.145, DRIVER_Y + 2.47)
+        riser = x0 - 0.4
+        drawing.via("Via2", riser, DRIVER_Y + 2.34)
+        drawing.box("Metal3", riser - 0.2, DRIVER_Y + 2.14, riser + 0.2, DRIVER_Y + 2.54)
+        drawing.via("Via3", riser, DRIVER_Y + 2.34)
+        drawing.box("Metal4", riser - 0.2, BOTTOM_Y, riser + 0.2, DRIVER_Y + 2.54)
+        drawing.pin("Metal4", INPUTS[bit], riser - 0.2, BOTTOM_Y, riser + 0.2, BOTTOM_Y + 0.6)
 
-    # ==== side risers and bottom pins ==============================================
-    rect("Metal3", X_VBN - 0.3, Y_BOT, X_VBN + 0.3, (ROWS - 1) * RP - 0.13)
-    rect("Metal3", X_VSS - 0.3, Y_BOT, X_VSS + 0.3, Y_DRV - 0.5)
-    port("Metal3", "VBN", X_VBN - 0.3, Y_BOT, X_VBN + 0.3, Y_BOT + 0.6)
-    port("Metal3", "VSS", X_VSS - 0.3, Y_BOT, X_VSS + 0.3, Y_BOT + 0.6)
-    port("Metal4", "VDD", X_VDD - 0.3, Y_BOT, X_VDD + 0.3, Y_BOT + 0.6)
+        # output
+        assert abs(output_x[bit] - (last + 0.45)) < 1e-6
+        drawing.via("Via2", output_x[bit], DRIVER_Y + 2.95)
 
-    return top, pins
+
+# ------------------------------------------------------------------------------
+# Switch row
+# ------------------------------------------------------------------------------
+def draw_switches(drawing, layout, cells, switch_x, output_x, riser_x):
+    for bit in BITS:
+        fingers = SWITCH_FINGERS[bit]
+        left = switch_x[bit]
+        drawing.place(kit.device(layout, "nmos", w=f"{2 * fingers}u", l="0.13u", ng=str(fingers)), left, SWITCH_Y)
+        for column in range(fingers + 1):
+            x = left + 0.15 + column * CONTACT_PITCH
+            if column % 2 == 0:
+                # source down to its track
+                drawing.box("Metal1", x - 0.13, SOURCE_TRACK[0] + 0.1, x + 0.13, SWITCH_Y + 0.2)
+                drawing.via("Via1", x, middle(SOURCE_TRACK))
+            else:
+                # drain on TAIL, gate strap above
+                drawing.box("Metal1", x - 0.105, TAIL_BUS[0] - 0.06, x + 0.105, TAIL_BUS[1] + 0.06)
+                for row in (-1, 0, 1):
+                    drawing.via("Via1", x, middle(TAIL_BUS) + 0.41 * row)
+                right = 0.32 if column + 1 <= fingers else 0.15
+                drawing.box("GatPoly", x - 0.32, SWITCH_Y + 2.18, x + right, SWITCH_Y + 2.48)
+                drawing.box("Cont", x - 0.08, SWITCH_Y + 2.25, x + 0.08, SWITCH_Y + 2.41)
+                drawing.box("Metal1", x - 0.13, SWITCH_Y + 2.20, x + 0.13, GATE_TRACK[1] - 0.05)
+                drawing.via("Via1", x, middle(GATE_TRACK))
+        drawing.box("Metal2", left, GATE_TRACK[0], left + switch_width(bit), GATE_TRACK[1])
+        drawing.box("Metal2", left, SOURCE_TRACK[0], left + switch_width(bit) + source_extension(bit), SOURCE_TRACK[1])
+
+        # bit riser over the array from its lowest track
+        riser = riser_x[bit]
+        lowest = min(row * ROW_PITCH for row in range(ROWS)
+                     if bit in {cells.get((row, column)) for column in range(COLUMNS)})
+        drawing.box("Metal3", riser - 0.15, track_bottom(lowest, bit), riser + 0.15, SOURCE_TRACK[1])
+        drawing.via("Via2", riser, middle(SOURCE_TRACK))
+
+        # gate straight down from its driver
+        output = output_x[bit]
+        drawing.box("Metal3", output - 0.2, middle(GATE_TRACK) - 0.2, output + 0.2, DRIVER_Y + 3.15)
+        drawing.via("Via2", output, middle(GATE_TRACK))
+    drawing.box("Metal2", min(switch_x.values()), TAIL_BUS[0],
+                max(switch_x[bit] + switch_width(bit) for bit in BITS), TAIL_BUS[1])
+
+
+def draw_tail(drawing, start_x):
+    """TAIL out at the top edge, a Metal4 strap over the drivers clear of their inputs."""
+    inputs = [start_x[bit] - 0.4 for bit in BITS]
+    clearance = 1.0 + 0.2 + 0.3                       # strap, input riser, space
+    x = min((0.05 * step for step in range(-100, 101)),
+            key=lambda x: (any(abs(x - other) < clearance for other in inputs), abs(x)))
+    assert not any(abs(x - other) < 1.5 for other in inputs)
+    for dx in (-0.63, -0.21, 0.21, 0.63):
+        for dy in (-0.41, 0.0, 0.41):
+            drawing.via("Via2", x + dx, middle(TAIL_BUS) + dy)
+            drawing.via("Via3", x + dx, middle(TAIL_BUS) + dy)
+    drawing.box("Metal3", x - 0.8, TAIL_BUS[0], x + 0.8, TAIL_BUS[1])
+    drawing.box("Metal4", x - 1.0, TAIL_BUS[0], x + 1.0, TOP_Y)
+    drawing.pin("Metal4", "TAIL", x - 1.0, TOP_Y - 0.6, x + 1.0, TOP_Y)
+
+
+# ------------------------------------------------------------------------------
+# Block
+# ------------------------------------------------------------------------------
+def draw(layout):
+    cell = layout.create_cell("qdac")
+    drawing = kit.Drawing(layout, cell)
+
+    switch_x, output_x, start_x = place_columns()
+    riser_x = place_risers(switch_x, output_x, start_x)
+    cells = assign_cells()
+
+    draw_array(drawing, layout, cells, riser_x)
+    draw_drivers(drawing, layout, output_x, start_x)
+    draw_switches(drawing, layout, cells, switch_x, output_x, riser_x)
+    draw_tail(drawing, start_x)
+
+    # side risers and bottom pins
+    drawing.box("Metal3", VBN_X - 0.3, BOTTOM_Y, VBN_X + 0.3, (ROWS - 1) * ROW_PITCH - 0.13)
+    drawing.box("Metal3", VSS_X - 0.3, BOTTOM_Y, VSS_X + 0.3, DRIVER_Y - 0.5)
+    drawing.pin("Metal3", "VBN", VBN_X - 0.3, BOTTOM_Y, VBN_X + 0.3, BOTTOM_Y + 0.6)
+    drawing.pin("Metal3", "VSS", VSS_X - 0.3, BOTTOM_Y, VSS_X + 0.3, BOTTOM_Y + 0.6)
+    drawing.pin("Metal4", "VDD", VDD_X - 0.3, BOTTOM_Y, VDD_X + 0.3, BOTTOM_Y + 0.6)
+    return cell, drawing.pins
 
 
 if __name__ == "__main__":
