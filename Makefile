@@ -36,11 +36,13 @@ picture: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-tune:
-	$(PYTHON) benches/tune.py --plot
+tune: extract
+	SIGNOFF_NETLIST=build/extracted/core.merged.spice $(PYTHON) benches/tune.py --plot
+	cp build/tune_response.png doc/figures/response_tt.png
 
-wake: cosim
-	$(PYTHON) benches/startup.py --plot
+wake: cosim extract
+	SIGNOFF_NETLIST=build/extracted/core.merged.spice $(PYTHON) benches/startup.py --plot
+	cp build/startup_wake.png doc/figures/wake_tt.png
 
 seq:
 	$(PYTHON) benches/seq.py

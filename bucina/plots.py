@@ -21,15 +21,7 @@ def response(bench, settings, path):
         label = f"{setting.target_mhz} MHz: bank {setting.bank}, Q code {setting.qcode}, Q {setting.point.q:.1f}"
         axes.plot(found["frequency"].real / 1e9, gain, label=label)
     axes.set_xlim(4.9, 5.6)
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("gain to MIXIN (dB)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path)
-    plt.close(figure)
-    return path
+    return _save(figure, axes, "frequency (GHz)", "gain to MIXIN (dB)", path)
 
 
 def wake_up(time, mixin, qon, mids, amplitudes, settle_time, path):

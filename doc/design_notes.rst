@@ -170,7 +170,7 @@ code 31.
      - 25, 54
      - -0.29, 0.39
 
-The brief code 31 lasts under 0.11 ns in every case, against a tank envelope time constant of
+The momentary code 31 lasts under 0.11 ns in every case, against a tank envelope time constant of
 2.4 ns. Scaling the first stage in full as well moved the skew to the input side and made it
 larger (94 ps down from bit 0 at tt), so the square-root taper was kept.
 

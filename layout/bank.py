@@ -1,8 +1,6 @@
 # ------------------------------------------------------------------------------
 # bank.py  Layout of the five-bit MIM tuning bank
 # ------------------------------------------------------------------------------
-import sys
-
 import kit
 from kit import db
 
@@ -219,7 +217,4 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    layout = kit.new_layout()
-    cell, pins = draw(layout)
-    print(kit.write(layout, cell, f"{sys.argv[1]}/bank.gds"))
-    print(f"size {cell.dbbox().width():.2f} x {cell.dbbox().height():.2f} um")
+    kit.build(draw, "bank")

@@ -119,7 +119,4 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    layout = kit.new_layout()
-    cell = draw(layout)
-    print(kit.write(layout, cell, Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds") / "core.gds"))
-    print(f"size {cell.dbbox().width():.2f} x {cell.dbbox().height():.2f} um")
+    kit.build(draw, "core")

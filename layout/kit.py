@@ -61,6 +61,16 @@ def layer(layout, name, purpose=0):
     return layout.layer(numbers[name], purpose)
 
 
+def build(draw, name):
+    """Draw one cell into a new layout and write it to the folder given on the command line."""
+    layout = new_layout()
+    drawn = draw(layout)
+    cell = drawn[0] if isinstance(drawn, tuple) else drawn
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
+    print(write(layout, cell, folder / f"{name}.gds"))
+    print(f"size {cell.dbbox().width():.2f} x {cell.dbbox().height():.2f} um")
+
+
 def write(layout, cell, path):
     """Write cell and its children to path as GDS."""
     path = Path(path)

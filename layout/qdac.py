@@ -2,8 +2,6 @@
 # qdac.py  Layout of the PTAT tail current DAC (cells/qdac.spice)
 # ------------------------------------------------------------------------------
 import itertools
-import sys
-from pathlib import Path
 
 import kit
 from kit import middle
@@ -404,7 +402,4 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    layout = kit.new_layout()
-    cell, pins = draw(layout)
-    print(kit.write(layout, cell, Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds") / "qdac.gds"))
-    print(f"size {cell.dbbox().width():.2f} x {cell.dbbox().height():.2f} um")
+    kit.build(draw, "qdac")

@@ -1,9 +1,6 @@
 # ------------------------------------------------------------------------------
 # resonator.py  Layout of the cross-coupled pair (cells/resonator.spice)
 # ------------------------------------------------------------------------------
-import sys
-from pathlib import Path
-
 import kit
 from kit import middle
 
@@ -189,7 +186,4 @@ def draw(layout):
 
 
 if __name__ == "__main__":
-    layout = kit.new_layout()
-    cell, pins = draw(layout)
-    print(kit.write(layout, cell, Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds") / "resonator.gds"))
-    print(f"size {cell.dbbox().width():.2f} x {cell.dbbox().height():.2f} um")
+    kit.build(draw, "resonator")

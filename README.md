@@ -30,51 +30,71 @@ oscillate.
 ## Results
 
 The figures below come from a CI run of `signoff run signoff/bucina.toml` on this design.
-The tune, margin, startup, quiet and pd benches made them from the transistor-level schematic
-with estimated wire loads, in ngspice. None is from an extracted layout or from the model,
-which do not exist yet. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), slow_hot
-(ss, 1.08 V, 105 C, wcs passives) and fast (ff, 1.32 V, 105 C, bcs passives).
+The tune, margin, startup, quiet and pd benches made them in ngspice on the whole circuit,
+with the resonator core as extracted from its drawn layout (capacitance only) and the LNA,
+buffer and bias as transistor-level schematics. The rows that the specification marks
+"extracted core" (centre, gain, noise figure, return loss) and the rows it marks "transistors"
+all ran on that netlist. None is from the model, which does not exist yet. Corners are tt
+(1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), slow_hot (ss, 1.08 V, 105 C, wcs
+passives) and fast (ff, 1.32 V, 105 C, bcs passives).
 
 | Row | Limit | tt | slow | slow_hot | fast |
 |---|---|---|---|---|---|
-| loaded Q after trim, lowest channel (`main`, `main_tt`) | at least 40 | 43.4 | 46.1 | 42.2 | 44.6 |
-| centre error at 5170 MHz (MHz) | at most 20 | 8.6 | 12.3 | 11.3 | 0.5 |
-| centre error at 5250 MHz (MHz) | at most 20 | 0.8 | 9.5 | 10.0 | 3.4 |
-| centre error at 5330 MHz (MHz) | at most 20 | 8.0 | 9.9 | 11.5 | 11.4 |
-| gain to MIXIN at centre, lowest channel (dB) | at least 10 | 27.4 | 25.5 | 24.2 | 28.5 |
-| noise figure at centre, highest channel (dB) | at most 10 | 6.8 | 6.2 | 9.5 | 7.9 |
-| Q-40 code below onset, no mismatch (codes) | at least 2 | 6 | 6 | 8 | 6 |
-| wake-up settling from EN (ns) | at most 1000 | 361 | 299 | 454 | 439 |
-| largest idle amplitude at MIXIN, kicked (mV) | at most 1 | 0.16 | 0.08 | 0.07 | 0.15 |
-| power-down current (uA) | at most 5 | 0.009 | 0.0002 | 0.030 | 0.97 |
-| active power at the Q-40 code (mW) | at most 18 | 5.61 | | | |
-| return loss across 5.15 to 5.35 GHz (dB, stretch) | at least 9 | 17.1 | 13.4 | 14.1 | 11.1 |
+| loaded Q after trim, lowest channel (`main`, `main_tt`) | at least 40 | 40.1 | 45.6 | 40.6 | 41.3 |
+| centre error at 5170 MHz (MHz) | at most 20 | 6.0 | 12.0 | 12.4 | 9.5 |
+| centre error at 5250 MHz (MHz) | at most 20 | 2.0 | 11.6 | 7.2 | 0.9 |
+| centre error at 5330 MHz (MHz) | at most 20 | 1.3 | 3.9 | 1.6 | 7.7 |
+| gain to MIXIN at centre, lowest channel (dB) | at least 10 | 27.2 | 25.7 | 25.1 | 28.5 |
+| noise figure at centre, highest channel (dB) | at most 10 | 6.8 | 6.2 | 9.4 | 7.9 |
+| Q-40 code below onset, no mismatch (codes) | at least 2 | 6 | 6 | 9 | 7 |
+| wake-up settling from EN (ns) | at most 1000 | 360 | 314 | 459 | 439 |
+| largest idle amplitude at MIXIN, kicked (mV) | at most 1 | 0.20 | 0.15 | 0.15 | 0.30 |
+| power-down current (uA) | at most 5 | 0.012 | 0.0002 | 0.040 | 1.48 |
+| active power at the Q-40 code (mW) | at most 18 | 5.66 | | | |
+| return loss across 5.15 to 5.35 GHz (dB, stretch) | at least 9 | 17.0 | 13.5 | 14.0 | 11.1 |
 
 The mismatch run (30 fixed seeds at tt process and 1.08 V) kept the Q-40 code 6 to 7 codes
 below onset at -40 C and 7 to 8 codes at 105 C, against a limit of 2. The sequencer's Icarus
-bench reported 0 failures and 0 unknown outputs. The planted faults were caught. The
-Verilog-A model, the sequencer's flow and the drawn core are not built yet, so their rows
-stand in `signoff/pending`, and the run ends `SIGNOFF OPEN`. CI took 12 minutes of wall time on
-8 cores.
+bench reported 0 failures and 0 unknown outputs.
 
-The gain exceeds the plan's 25 dB budget by up to 3.5 dB at fast. That budget was kept to
-protect IIP3, but at 25 dB the tank's own noise referred to the input pushed the noise figure
-over 10 dB at slow_hot, so the binding noise row was given the priority.
+The drawn core has its own configuration, `signoff/core.toml`, whose run ends `SIGNOFF PASS`.
+It found no DRC violation, matched the layout to the schematic, and its `span` bench put the
+centre of bank code 31 at 4862.6 MHz and of bank code 0 at 5650.6 MHz at tt, against limits of
+at most 4900 and at least 5600 MHz. Four planted faults were caught: the pair's gate on its own
+drain and the open tail strap by the core's LVS, and the two sequencer faults by its bench.
+The Verilog-A model and the sequencer's flow are not built yet, so their rows stand in
+`signoff/pending`, and the run of `signoff/bucina.toml` ends `SIGNOFF OPEN`.
+
+The gain to MIXIN reaches 29.3 dB at fast, within the plan's 30 dB. It stays above 25 dB
+because at 25 dB the tank's own noise pushed the noise figure at slow_hot over 10 dB.
+
+The cost of CI is given next, as printed by `.ci/run` (user and system time of every process).
+
+| Run | Cores | Processor time | Wall time |
+|---|---|---|---|
+| `bash .ci/run` | 8 | 74 CPU-minutes | 10 min |
+| `taskset -c 0,1 bash .ci/run` | 2 | CI2_CPU CPU-minutes | CI2_WALL min |
 
 ## Use
 
 Python 3.11 with the packages in `requirements.txt`, ngspice 45 with its shared library and
-XSPICE code models, Icarus Verilog 13 and the IHP SG13G2 kit under `$PDK_ROOT` are needed.
+XSPICE code models, Icarus Verilog 13, Magic and Netgen (for the core's LVS and extraction)
+and the IHP SG13G2 kit under `$PDK_ROOT` are needed.
 The project's sign-off is the command `signoff`, which must be installed. Only a run whose
 last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every
 item that failed stands in `signoff/pending`.
 
-The main job trims the filter at the typical corner, prints the channel table and writes the
-response plot to `build/tune_response.png`:
+The main job trims the filter at the typical corner on the extracted core, prints the channel
+table and writes the response plot to `doc/figures/response_tt.png`:
 
 ```
 make tune
 ```
+
+The drawn core is built by `make layout` (`build/gds/core.gds`) and extracted by
+`make extract`. Runs that CI does not make are make targets whose results the datasheet
+records: `make blocks` (block decks at the four corners), `make crossings`, `make bank`
+(centre and Q against code), `make noise` (noise shares at slow_hot) and `make wake`.
 
 The tests pass with:
 
@@ -82,9 +102,9 @@ The tests pass with:
 python3 -m pytest -q tests
 ```
 
-CI (`.ci/run`) installs the Python packages, builds the gm/ID tables and the co-simulation
-image from source, runs the tests, runs `signoff run` on each configuration in `signoff/`, and
-prints `signoff/pending`.
+CI (`.ci/run`) installs the Python packages, builds the gm/ID tables, the co-simulation image
+and the drawn core with its extraction from source, runs the tests, runs `signoff run` on each
+configuration in `signoff/`, prints `signoff/pending`, and prints its processor time.
 
 ## Layout of the repository
 
@@ -97,7 +117,8 @@ The table lists where each part lives.
 | `rtl/` | the wake-up sequencer `bucina_seq` |
 | `benches/` | the sign-off benches and the sequencer's co-simulation wrapper |
 | `bucina/` | measurement code, ngspice sessions and the trim search |
-| `tools/` | the gm/ID table generator |
+| `layout/` | one KLayout script a drawn block, `core.py` placing the three, and the extraction set-up |
+| `tools/` | the gm/ID table generator, the finger merge of the extracted core, corner runners and plots |
 | `tests/` | pytest suites, their decks in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review table, design notes |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
