@@ -36,9 +36,8 @@ def return_loss(bench, setting):
 
 
 def idle_power(bench, setting):
-    bench._set(setting.bank, setting.qcode, 0, 0)
-    bench._codes = None
-    found = bench.session.analyse(f"tran {IDLE_STEP} {IDLE_STOP} 0 {IDLE_STEP}", ("time", "i(vsupply)"))
+    found = bench.transient(setting.bank, setting.qcode, f"tran {IDLE_STEP} {IDLE_STOP} 0 {IDLE_STEP}",
+                            ("time", "i(vsupply)"))
     time = found["time"].real
     current = -found["i(vsupply)"].real
     window = time >= IDLE_FROM

@@ -148,6 +148,19 @@ class AcBench:
             self.session.command(f"alter itank acmag = {actank}")
             self._codes = (bank, qcode, acrf, actank)
 
+    def transient(self, bank, qcode, command, names):
+        """One transient at the codes with no AC drive, then a reset of the session.
+
+        An .ac run after a .tran in the same session, with the sources set by
+        alter, gave a flat response 5 dB below the gain, so the circuit is
+        reloaded before any later analysis.
+        """
+        self._set(bank, qcode, 0, 0)
+        found = self.session.analyse(command, names)
+        self.session.command("reset")
+        self._codes = None
+        return found
+
     # ------------------------------------------------------------------------------
     # Tank conductance
     # ------------------------------------------------------------------------------

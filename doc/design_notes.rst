@@ -318,3 +318,13 @@ the noise that the filter adds. The other two settings differ by under 2 points 
 
 Seven tenths of the added noise is the tank's own, which the LNA's gain does not hide. The
 tail DAC's noise is common to both sides of the tank and cancels at the differential output.
+
+20. Flat response after the idle transient
+==========================================
+
+The first response plot from ``make tune`` after the search went over to ``alter`` showed the
+three channel settings as one flat curve 5 dB below the gain. The plot's .ac sweeps ran in
+the same ngspice session after the idle power transient, and without a reset they did not
+see the codes set by ``alter``. The search now resets the session after a transient and sets
+every source again before the next analysis. Every figure that ``tune`` prints is taken
+before its transient, and none moved.
