@@ -31,7 +31,8 @@ the case, or says plainly that nothing covers it yet.
      - PTAT reference, a fixed leg switched by QON plus a 5-bit binary trim, q40 at most 27
        and onset at least three codes above it at every corner.
      - Rows ``main``, ``stability`` and ``margin_mc`` through the ``tune`` and ``margin``
-       benches at all four corners and 60 mismatch samples.
+       benches at all four corners and 60 mismatch samples. ``make bank`` plots Q against
+       the Q code at each corner.
    * - R2
      - The running 64 MHz clock toggles the sequencer's flip-flops in power-down, about 17 uA
        from the digital supply, unseen by an analog-only bench.
@@ -47,8 +48,9 @@ the case, or says plainly that nothing covers it yet.
      - serious
      - Trapezoidal integration at 3 ps, fixed 10 uA kicks, a peak in every window, and a
        positive control past onset that must grow above 10 mV before a figure is printed.
-     - Row ``startup_quiet`` through the ``quiet`` bench. Planted fault of a raised trim is
-       not built yet and is listed.
+     - Row ``startup_quiet`` through the ``quiet`` bench. The planted fault
+       ``quiet_trim_past_onset`` wakes the filter to two codes past onset and must fail
+       that row.
    * - R4
      - A -50 dBm tone compresses the pair and the buffer, and gear moves the transient centre
        by -46 MHz, so the settling time reads early.
@@ -89,7 +91,8 @@ the case, or says plainly that nothing covers it yet.
      - moderate
      - Step at most 30 MHz and DNL at most 0.25 LSB over 5.1 to 5.4 GHz, on the whole
        circuit.
-     - Rows ``centre_*``. The centre-versus-code plot is not made yet.
+     - Rows ``centre_*``. ``make bank`` plots the centre against the bank code at four
+       corners and reports the step and DNL, which the datasheet records.
    * - R10
      - A binary QDAC passes through code 31 at the 15 to 16 carry if its bits switch apart, and
        a bank change at a high Q code can oscillate.
