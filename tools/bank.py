@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT / "tools"))
 import blocks                                                          # noqa: E402
 from bucina import plots                                               # noqa: E402
 
-CORNERS = ("tt", "slow", "slow_hot", "fast")
-FIGURES = ROOT / "doc" / "figures"
+CORNERS   = ("tt", "slow", "slow_hot", "fast")
+FIGURES   = ROOT / "doc" / "figures"
 EXTRACTED = "--extracted" in sys.argv
 
 

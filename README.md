@@ -60,8 +60,9 @@ bench reported 0 failures and 0 unknown outputs.
 The drawn core has its own configuration, `signoff/core.toml`, whose run ends `SIGNOFF PASS`.
 It found no DRC violation, matched the layout to the schematic, and its `span` bench put the
 centre of bank code 31 at 4862.6 MHz and of bank code 0 at 5650.6 MHz at tt, against limits of
-at most 4900 and at least 5600 MHz. Four planted faults were caught: the pair's gate on its own
-drain and the open tail strap by the core's LVS, and the two sequencer faults by its bench.
+at most 4900 and at least 5600 MHz. Five planted faults were caught: the pair's gate on its own
+drain and the open tail strap by the core's LVS, a wake-up trimmed past onset by the `quiet`
+bench, and the two sequencer faults by its bench.
 The Verilog-A model and the sequencer's flow are not built yet, so their rows stand in
 `signoff/pending`, and the run of `signoff/bucina.toml` ends `SIGNOFF OPEN`.
 
@@ -72,7 +73,7 @@ The cost of CI is given next, as printed by `.ci/run` (user and system time of e
 
 | Run | Cores | Processor time | Wall time |
 |---|---|---|---|
-| `bash .ci/run` | 8 | 74 CPU-minutes | 10 min |
+| `bash .ci/run` | 8 | 100 CPU-minutes | 25 min |
 | `taskset -c 0,1 bash .ci/run` | 2 | CI2_CPU CPU-minutes | CI2_WALL min |
 
 ## Use
