@@ -74,7 +74,7 @@ The cost of CI is given next, as printed by `.ci/run` (user and system time of e
 | Run | Cores | Processor time | Wall time |
 |---|---|---|---|
 | `bash .ci/run` | 8 | 100 CPU-minutes | 25 min |
-| `taskset -c 0,1 bash .ci/run` | 2 | CI2_CPU CPU-minutes | CI2_WALL min |
+| `taskset -c 0,1 bash .ci/run` | 2 | 99 CPU-minutes | 64 min |
 
 ## Use
 
