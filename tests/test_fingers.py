@@ -53,6 +53,14 @@ def test_merged_switch_has_the_fingers_capacitance(simulate):
     assert float(found["merged_ff"]) == pytest.approx(float(found["fingers_ff"]), rel=1e-6)
 
 
+def test_fingers_of_two_subcircuits_stay_apart():
+    second = CASE.replace(".subckt fingers", ".subckt other").replace(".ends fingers", ".ends other")
+    merged = fingers.merge(CASE + "\n" + second)
+    switches = [words for words in instances(merged) if words[2] == "g"]
+    assert len(switches) == 2
+    assert all(parameters(words)["m"] == 4 for words in switches)
+
+
 @pytest.mark.parametrize("line", [
     "X0 a g b vss sg13_lv_nmos ad=0.38p w=2u l=0.13u m=2",
     "X0 a g b vss sg13_lv_nmos ad=0.38x w=2u l=0.13u",

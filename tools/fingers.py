@@ -50,13 +50,19 @@ def merge(text):
     """The netlist with every group of equal parallel fingers written as one device."""
     groups = {}
     kept = []
+    subcircuit = None
     for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].lower() in (".subckt", ".ends"):
+            subcircuit = words[1] if words[0].lower() == ".subckt" and len(words) > 1 else None
         device = parse_device(line) if line[:1] in ("x", "X") else None
         if device is None:
             kept.append(line)
             continue
         name, drain, gate, source, bulk, model, parameters = device
-        key = (model, value(parameters["w"]), value(parameters["l"]), parameters.get("ng", "1"),
+
+        # fingers merge only within their own subcircuit
+        key = (subcircuit, model, value(parameters["w"]), value(parameters["l"]), parameters.get("ng", "1"),
                gate, bulk, tuple(sorted((drain, source))), parameters.get("pre_layout", "1"))
         if key not in groups:
             groups[key] = {"name": name, "drain": drain, "count": 0, "area": {}, "perimeter": {}}
@@ -74,7 +80,7 @@ def merge(text):
         if not isinstance(entry, tuple):
             lines.append(entry)
             continue
-        model, width, length, fingers, gate, bulk, (first, second), pre_layout = entry
+        _, model, width, length, fingers, gate, bulk, (first, second), pre_layout = entry
         group = groups[entry]
         drain = group["drain"]
         source = second if drain == first else first
