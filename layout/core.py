@@ -23,23 +23,11 @@ VDD_STRAP    = (-56.0, -55.0)   # Metal4
 VSS_BAR      = (-3.0, -2.2)     # Metal2 under the qdac's pins
 VDD_BAR      = (-5.0, -4.2)     # Metal4 under the qdac's pins
 TANK_STACK   = 3.0              # side of the Metal2 to TopMetal2 stacks for TP and TN
-TOP_STACK    = ("Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
-                "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
 
 
 def placed(pins, dy):
     """Pins of a block moved up by dy."""
     return {net: (name, box.moved(db.DVector(0, dy))) for net, (name, box) in pins.items()}
-
-
-def tank_stack(drawing, x0, y0, x1, y1):
-    """Metal2 to TopMetal2, with the wide top vias of the thick metals."""
-    for name in TOP_STACK:
-        if name.startswith("Via") or name.startswith("TopVia"):
-            margin = {"TopVia1": 0.45, "TopVia2": 0.55}.get(name, 0.1)
-            drawing.vias(name, x0 + margin, y0 + margin, x1 - margin, y1 - margin)
-        else:
-            drawing.box(name, x0, y0, x1, y1)
 
 
 # ------------------------------------------------------------------------------
@@ -78,7 +66,7 @@ def draw(layout):
         drawing.box("Metal2", pin.left, pin.bottom, pin.right, stack_y + TANK_STACK)
         drawing.box("Metal2", min(pin.left, inner), stack_y, max(pin.right, inner + TANK_STACK),
                     stack_y + TANK_STACK)
-        tank_stack(drawing, inner, stack_y, inner + TANK_STACK, stack_y + TANK_STACK)
+        drawing.stack(inner, stack_y, inner + TANK_STACK, stack_y + TANK_STACK, "Metal2", "TopMetal2")
         drawing.box("TopMetal2", rail.left, stack_y, rail.right, rail.bottom + 1.0)
         ports[net] = ("TopMetal2", db.DBox(rail.left, rail.top - 2.0, rail.right, rail.top))
 

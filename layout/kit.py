@@ -21,7 +21,9 @@ VIAS = {"Cont":    (0.16, 0.18),
         "Via4":    (0.19, 0.29),
         "TopVia1": (0.42, 0.42),
         "TopVia2": (0.9,  1.06)}
-STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5")
+STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+         "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
+CUT_MARGIN = {"TopVia1": 0.45, "TopVia2": 0.55}     # metal around each cut array, else 0.06
 
 TIE_PITCH     = 0.34            # contact pitch along a tie row
 TIE_ENCLOSURE = 0.07            # Activ beyond the end contacts
@@ -128,13 +130,14 @@ class Drawing:
                 self.box(name, x, y, x + size, y + size)
 
     def stack(self, x0, y0, x1, y1, bottom="Metal1", top="Metal5"):
-        """Metals and vias between two layers of the Metal1 to Metal5 stack."""
+        """Metals and vias between two layers of the Metal1 to TopMetal2 stack."""
         layers = STACK[STACK.index(bottom):STACK.index(top) + 1]
         for name in layers:
-            if name.startswith("Metal"):
-                self.box(name, x0, y0, x1, y1)
+            if name in VIAS:
+                margin = CUT_MARGIN.get(name, 0.06)
+                self.vias(name, x0 + margin, y0 + margin, x1 - margin, y1 - margin)
             else:
-                self.vias(name, x0 + 0.06, y0 + 0.06, x1 - 0.06, y1 - 0.06)
+                self.box(name, x0, y0, x1, y1)
 
     def tie(self, x0, y0, x1, y1, implant=True):
         """Tie row of Activ with one line of contacts, pSD for a substrate tie."""
