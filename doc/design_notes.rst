@@ -328,3 +328,132 @@ the same ngspice session after the idle power transient, and without a reset the
 see the codes set by ``alter``. The search now resets the session after a transient and sets
 every source again before the next analysis. Every figure that ``tune`` prints is taken
 before its transient, and none moved.
+
+21. Electromigration of the tail and drain paths
+================================================
+
+The drawn core carried the pair's DC in lines sized for capacitance alone. The TAIL strap was
+1.2 um of Metal4 at the pair and 2 um at the qdac, and each of TP's and TN's drain tracks was
+0.62 to 0.7 um of Metal2. The kit's process specification (section 2.15, 11 years at 105 C)
+allows 2 mA/um in Metal2 to Metal5 wider than 0.3 um, 0.6 mA in a narrower line, 1 mA/um in
+Metal1, 16 mA/um in TopMetal2, 0.4 mA a cut for Via1 to Via4, 1.4 mA for TopVia1 and 10 mA for
+TopVia2.
+
+The current used for every width is the tail at code 31 at fast, 8.43 mA, which a QTRIM word of
+31 holds for as long as it stands. It was measured as the supply current at code 31 less that
+with QON low, from 200 to 250 ns of a transient on the extracted core. A unit source then
+carries 71.4 uA and each side of the pair 4.2 mA. The highest code the trim search chose at
+fast was 14, about 4.7 mA of tail.
+
+The table lists each line of the path with its current, the metal now drawn, the limit of that
+metal and what was drawn before. Every line that failed was widened, and ``make layout`` then
+gave a core that passes DRC, LVS and the kit's antenna deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 10 30 10 18
+
+   * - Line
+     - Current, mA
+     - Drawn
+     - Limit, mA
+     - Before
+   * - Pair drain riser, one unit
+     - 0.28
+     - Metal1 0.26 um, two Via1
+     - 0.36
+     - same
+   * - Outer drain track at its end
+     - 4.2
+     - Metal2 2.2 um
+     - 4.4
+     - 0.7 um, 1.4 mA
+   * - Inner drain track
+     - 2.1
+     - Metal2 1.15 um
+     - 2.3
+     - 0.62 um, 1.24 mA
+   * - TN's jog
+     - 2.1
+     - Metal2 1.1 um
+     - 2.2
+     - 0.3 um, 0.6 mA
+   * - TP's bridge
+     - 2.1
+     - Metal3 1.1 um, 8 Via2 at each end
+     - 2.2
+     - 0.4 um and 2 cuts, 0.8 mA
+   * - TP and TN, pair to their stacks
+     - 4.2
+     - Metal2 2.2 um
+     - 4.4
+     - 0.7 um, 1.4 mA
+   * - Stacks to the tank rails
+     - 4.2
+     - 36 Via2 to Via4, 9 TopVia1, 1 TopVia2
+     - 10
+     - same
+   * - Tank rails
+     - 4.2
+     - TopMetal2 6 um
+     - 96
+     - same
+   * - Pair TAIL track, each half
+     - 4.2
+     - Metal2 2.5 um
+     - 5.0
+     - 1.2 um, 2.4 mA
+   * - Pair TAIL cuts
+     - 8.4
+     - 45 Via2 and 45 Via3
+     - 18
+     - 9 each, 3.6 mA
+   * - TAIL strap
+     - 8.4
+     - Metal4 5 um, 6.25 um between the blocks
+     - 10
+     - 1.2 to 2 um, 2.4 mA
+   * - qdac TAIL bus, one side of the strap
+     - 4.4
+     - Metal2 and Metal3, 2.25 um each
+     - 9.0
+     - Metal2 1.2 um, 2.4 mA
+   * - qdac strap cuts
+     - 8.4
+     - 36 Via3
+     - 14.4
+     - 12, 4.8 mA
+   * - Bit 4 track, worst row
+     - 0.93
+     - Metal2 0.5 um
+     - 1.0
+     - 0.26 um, 0.6 mA
+   * - Bit risers, 4, fix, 3 and 2
+     - 3.43, 1.79, 1.71, 0.86
+     - Metal3 2.4, 1.5, 1.5, 0.9 um, with 10, 6, 6, 4 cuts to the source track
+     - 4.0, 2.4, 2.4, 1.6
+     - 0.3 um and one cut, 0.4 mA
+   * - Bit 4 source track, each side of its riser
+     - 1.7
+     - Metal2 1.0 um
+     - 2.0
+     - 0.6 um, 1.2 mA
+   * - Unit row VSS rail
+     - 1.8
+     - Metal1 0.55 um and Metal2 0.66 um, joined at every source
+     - 1.87
+     - Metal1 0.5 um and one cut, 0.4 mA
+   * - qdac VSS riser
+     - 8.4
+     - Metal3 4.5 um, 9 cuts from each row
+     - 9.0
+     - 0.6 um, 1.2 mA
+   * - Core VSS bar to the port
+     - 8.4
+     - Metal2 4.8 um, the VSS port on its west end
+     - 9.6
+     - 0.8 um, 1.6 mA
+
+The unit row's rail has the least room, 4 % at a row of 25 live units, because the drain
+risers of the row below leave it no more height. The wider lines moved the span at tt by
+5 and 8 MHz, to 4857.4 and 5642.5 MHz (``span.py`` on the new extraction).

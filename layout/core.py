@@ -18,9 +18,9 @@ import resonator                                                       # noqa: E
 # qdac at the bottom, the pair above it, the bank on top under the transformer
 PAIR_GAP     = 1.0              # qdac top to pair bottom, TAIL strap in Metal4
 BANK_GAP     = 5.0              # pair top to bank bottom, room for the TP/TN stacks
-VSS_STRAP    = (-53.0, -52.0)   # Metal3, west of the bank's spines
+VSS_STRAP    = (-54.7, -52.0)   # Metal3, west of the bank's spines
 VDD_STRAP    = (-56.0, -55.0)   # Metal4
-VSS_BAR      = (-3.0, -2.2)     # Metal2 under the qdac's pins
+VSS_BAR      = (-7.0, -2.2)     # Metal2 under the qdac's pins, the tail's 8.4 mA
 VDD_BAR      = (-5.0, -4.2)     # Metal4 under the qdac's pins
 TANK_STACK   = 3.0              # side of the Metal2 to TopMetal2 stacks for TP and TN
 
@@ -54,9 +54,9 @@ def draw(layout):
     drawing.place(bank_cell, 0, bank_dy)
     bank_pins = placed(bank_pins, bank_dy)
 
-    # TAIL strap, qdac to pair
+    # TAIL strap, qdac to pair, as wide as both ends together
     lower, upper = qdac_pins["tail"][1], pair_pins["tail"][1]
-    drawing.box("Metal4", upper.left, lower.bottom, upper.right, upper.top)
+    drawing.box("Metal4", min(lower.left, upper.left), lower.bottom, max(lower.right, upper.right), upper.top)
 
     # TP and TN stacks
     for net in ("tp", "tn"):
@@ -84,7 +84,7 @@ def draw(layout):
     bank_vss = bank_pins["vss"][1]
     drawing.box("Metal2", VSS_STRAP[0], bank_vss.bottom, bank_vss.right, bank_vss.top)
     drawing.vias("Via2", VSS_STRAP[0] + 0.06, bank_vss.bottom + 0.06, VSS_STRAP[1] - 0.06, bank_vss.top - 0.06)
-    ports["vss"] = ("Metal3", db.DBox(VSS_STRAP[0], VSS_BAR[0], VSS_STRAP[1], VSS_BAR[0] + 1.0))
+    ports["vss"] = ("Metal2", db.DBox(VSS_STRAP[0], VSS_BAR[0], VSS_STRAP[1], VSS_BAR[1]))
 
     # VDD strap, qdac to bank
     qdac_vdd, bank_vdd = qdac_pins["vdd"][1], bank_pins["vdd"][1]

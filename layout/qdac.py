@@ -28,28 +28,53 @@ DRIVERS = {
 ROWS          = 5               # inner array, plus a dummy column at each end
 COLUMNS       = 25
 UNIT_PITCH    = 1.39            # 1.18 um PCell and a 0.21 um diffusion gap
-ROW_PITCH     = 7.0
+ROW_PITCH     = 7.4
 TRACK_START   = 2.45            # first bit track above its row
-TRACK_PITCH   = 0.52
-TRACK_WIDTH   = 0.26
+TRACK_SPACE   = 0.26
 CONTACT_PITCH = 0.51            # at l = 0.13 um
+UNIT_CURRENT  = 8.43e-3 / 118   # a unit at code 31 and fast, for the metal widths
 
-SWITCH_Y = (ROWS - 1) * ROW_PITCH + TRACK_START + 5 * TRACK_PITCH + TRACK_WIDTH + 0.5 + 1.3
+# Bit 4 carries up to 13 units' current along one row's track, 0.93 mA,
+# past the 0.6 mA of a narrow Metal2 line, so its track is 0.5 um.
+TRACK_WIDTH   = {"fix": 0.26, "4": 0.50, "3": 0.26, "2": 0.26, "1": 0.26, "0": 0.26}
+TRACK_OFFSET  = {bit: sum(TRACK_WIDTH[lower] + TRACK_SPACE for lower in BITS[:index])
+                 for index, bit in enumerate(BITS)}
+TRACK_TOP     = TRACK_START + TRACK_OFFSET[BITS[-1]] + TRACK_WIDTH[BITS[-1]]
+
+# bit risers, half widths for each bit's current and its cuts at 0.4 mA
+RISER_HALF    = {"fix": 0.75, "4": 1.20, "3": 0.75, "2": 0.45, "1": 0.15, "0": 0.15}
+
+SWITCH_Y = (ROWS - 1) * ROW_PITCH + TRACK_TOP + 0.8 + 1.3
 DRIVER_Y = SWITCH_Y + 4.5
 PMOS_Y   = DRIVER_Y + 3.3
 TOP_Y    = DRIVER_Y + 6.4
 BOTTOM_Y = -1.6
 VBN_X    = -23.6
 VSS_X    = 24.5
+VSS_RISER = (VSS_X - 0.3, VSS_X + 4.2)               # Metal3, the whole tail's 8.4 mA
+VSS_RAIL  = (-1.44, -0.78)                            # Metal2 over each row's VSS rail
 VDD_X    = -24.5
 
-SOURCE_TRACK = (SWITCH_Y - 1.3, SWITCH_Y - 0.7)
-TAIL_BUS     = (SWITCH_Y + 0.4, SWITCH_Y + 1.6)     # over the diffusion
+SOURCE_TRACK = (SWITCH_Y - 1.6, SWITCH_Y - 0.6)     # half of bit 4 each side of its riser
+DRAIN_CUTS   = (SWITCH_Y + 0.4, SWITCH_Y + 1.6)     # over the diffusion
 GATE_TRACK   = (SWITCH_Y + 2.75, SWITCH_Y + 3.15)
+
+# The bus carries up to 4.4 mA on one side of the strap at code 31 and fast,
+# so it runs in Metal2 and Metal3 together, 2.25 um each at 2 mA/um.
+TAIL_BUS     = (SWITCH_Y + 0.2, SWITCH_Y + 2.45)
+BUS_CUTS     = 1.0              # pitch of the Metal2 to Metal3 cut columns
+STRAP_HALF   = 2.5              # Metal4 strap, 8.4 mA in all
+ARRAY_PITCH  = 0.48             # 0.19 um cuts at the 0.29 um array space
 
 
 def track_bottom(row_y, bit):
-    return row_y + TRACK_START + TRACK_PITCH * BITS.index(bit)
+    return row_y + TRACK_START + TRACK_OFFSET[bit]
+
+
+def cut_columns(centre, half):
+    """Centres of a row of 0.19 um cuts across a strip of the given half width."""
+    count = max(1, int((2 * half - 0.31) / ARRAY_PITCH) + 1)
+    return [centre + ARRAY_PITCH * (column - (count - 1) / 2) for column in range(count)]
 
 
 # ------------------------------------------------------------------------------
@@ -161,12 +186,15 @@ def place_risers(switch_x, output_x, start_x):
     forbidden = [start_x[bit] - 0.4 for bit in BITS] + [output_x[bit] for bit in BITS]
     riser_x = {}
     for bit in SWITCH_ORDER:
-        low = switch_x[bit] + 0.4
-        high = switch_x[bit] + switch_width(bit) - 0.4 + source_extension(bit)
+        half = RISER_HALF[bit]
+        low = switch_x[bit] + 0.25 + half
+        high = switch_x[bit] + switch_width(bit) - 0.25 - half + source_extension(bit)
         centre = (low + high) / 2
-        taken = forbidden + list(riser_x.values())
         candidates = [low + 0.05 * step for step in range(int((high - low) / 0.05) + 1)]
-        candidates = [x for x in candidates if all(abs(x - other) >= 0.6 for other in taken)]
+        candidates = [x for x in candidates
+                      if all(abs(x - other) >= half + 0.45 for other in forbidden)
+                      and all(abs(x - other) >= half + RISER_HALF[placed] + 0.3
+                              for placed, other in riser_x.items())]
         assert candidates, (bit, low, high, forbidden)
         riser_x[bit] = min(candidates, key=lambda x: abs(x - centre))
     return riser_x
@@ -179,8 +207,8 @@ def draw_array(drawing, layout, cells, riser_x):
     columns = COLUMNS + 2
     left = -(columns * UNIT_PITCH - 0.21) / 2         # column 0's diffusion
     unit = kit.device(layout, "nmos", w="2u", l="0.5u", ng="1")
-    track_left = min(left, min(riser_x.values()) - 0.4)
-    track_right = max(-left, max(riser_x.values()) + 0.4)
+    track_left = min(left, min(riser_x[bit] - RISER_HALF[bit] for bit in BITS) - 0.25)
+    track_right = max(-left, max(riser_x[bit] + RISER_HALF[bit] for bit in BITS) + 0.25)
     for row in range(ROWS):
         row_y = row * ROW_PITCH
         row_bits = set()
@@ -201,7 +229,7 @@ def draw_array(drawing, layout, cells, riser_x):
             else:
                 # drain to its bit track
                 row_bits.add(bit)
-                track = track_bottom(row_y, bit) + TRACK_WIDTH / 2
+                track = track_bottom(row_y, bit) + TRACK_WIDTH[bit] / 2
                 drawing.box("Metal1", drain - 0.105, row_y + 1.9, drain + 0.105, track + 0.145)
                 drawing.via("Via1", drain, track)
 
@@ -218,11 +246,16 @@ def draw_array(drawing, layout, cells, riser_x):
                             left + run[-1] * UNIT_PITCH + 0.84, row_y - 0.18)
 
         # VSS rail and tie
-        drawing.box("Metal1", left, row_y - 1.4, VSS_X + 0.3, row_y - 0.9)
+        # A row returns up to 1.8 mA at code 31 and fast, so a Metal2 rail runs
+        # over the Metal1 one, joined at every source, into the wide VSS riser.
+        drawing.box("Metal1", left, row_y - 1.45, VSS_RISER[1], row_y - 0.9)
+        drawing.box("Metal2", left, VSS_RAIL[0] + row_y, VSS_RISER[1], VSS_RAIL[1] + row_y)
         drawing.tie(left + 0.1, row_y - 1.15 - 0.15, -left - 0.1, row_y - 1.15 + 0.15)
-        drawing.via("Via1", VSS_X, row_y - 1.15)
-        drawing.box("Metal2", VSS_X - 0.3, row_y - 1.4, VSS_X + 0.3, row_y - 0.9)
-        drawing.via("Via2", VSS_X, row_y - 1.15)
+        for column in range(columns):
+            drawing.via("Via1", left + column * UNIT_PITCH + 0.15, row_y - 1.15)
+        for x in cut_columns(middle(VSS_RISER), (VSS_RISER[1] - VSS_RISER[0]) / 2):
+            drawing.via("Via1", x, row_y - 1.15)
+            drawing.via("Via2", x, row_y - 1.15)
 
         # VBN line
         drawing.box("Metal2", VBN_X - 0.3, row_y - 0.53, -left, row_y - 0.13)
@@ -231,8 +264,9 @@ def draw_array(drawing, layout, cells, riser_x):
         # bit tracks
         for bit in row_bits:
             bottom = track_bottom(row_y, bit)
-            drawing.box("Metal2", track_left, bottom, track_right, bottom + TRACK_WIDTH)
-            drawing.via("Via2", riser_x[bit], bottom + TRACK_WIDTH / 2)
+            drawing.box("Metal2", track_left, bottom, track_right, bottom + TRACK_WIDTH[bit])
+            for x in cut_columns(riser_x[bit], RISER_HALF[bit]):
+                drawing.via("Via2", x, bottom + TRACK_WIDTH[bit] / 2)
 
 
 # ------------------------------------------------------------------------------
@@ -334,9 +368,9 @@ def draw_switches(drawing, layout, cells, switch_x, output_x, riser_x):
                 drawing.via("Via1", x, middle(SOURCE_TRACK))
             else:
                 # drain on TAIL, gate strap above
-                drawing.box("Metal1", x - 0.105, TAIL_BUS[0] - 0.06, x + 0.105, TAIL_BUS[1] + 0.06)
+                drawing.box("Metal1", x - 0.105, DRAIN_CUTS[0] - 0.06, x + 0.105, DRAIN_CUTS[1] + 0.06)
                 for row in (-1, 0, 1):
-                    drawing.via("Via1", x, middle(TAIL_BUS) + 0.41 * row)
+                    drawing.via("Via1", x, middle(DRAIN_CUTS) + 0.41 * row)
                 right = 0.32 if column + 1 <= fingers else 0.15
                 drawing.box("GatPoly", x - 0.32, SWITCH_Y + 2.18, x + right, SWITCH_Y + 2.48)
                 drawing.box("Cont", x - 0.08, SWITCH_Y + 2.25, x + 0.08, SWITCH_Y + 2.41)
@@ -349,31 +383,38 @@ def draw_switches(drawing, layout, cells, switch_x, output_x, riser_x):
         riser = riser_x[bit]
         lowest = min(row * ROW_PITCH for row in range(ROWS)
                      if bit in {cells.get((row, column)) for column in range(COLUMNS)})
-        drawing.box("Metal3", riser - 0.15, track_bottom(lowest, bit), riser + 0.15, SOURCE_TRACK[1])
-        drawing.via("Via2", riser, middle(SOURCE_TRACK))
+        half = RISER_HALF[bit]
+        drawing.box("Metal3", riser - half, track_bottom(lowest, bit), riser + half, SOURCE_TRACK[1])
+        for x in cut_columns(riser, half):
+            for y in (middle(SOURCE_TRACK) - ARRAY_PITCH / 2, middle(SOURCE_TRACK) + ARRAY_PITCH / 2):
+                drawing.via("Via2", x, y)
 
         # gate straight down from its driver
         output = output_x[bit]
         drawing.box("Metal3", output - 0.2, middle(GATE_TRACK) - 0.2, output + 0.2, DRIVER_Y + 3.15)
         drawing.via("Via2", output, middle(GATE_TRACK))
-    drawing.box("Metal2", min(switch_x.values()), TAIL_BUS[0],
-                max(switch_x[bit] + switch_width(bit) for bit in BITS), TAIL_BUS[1])
+    # TAIL bus, Metal2 and Metal3 joined along its length
+    left = min(switch_x.values())
+    right = max(switch_x[bit] + switch_width(bit) for bit in BITS)
+    for name in ("Metal2", "Metal3"):
+        drawing.box(name, left, TAIL_BUS[0], right, TAIL_BUS[1])
+    for column in range(int((right - left - 0.4) / BUS_CUTS) + 1):
+        for row in range(4):
+            drawing.via("Via2", left + 0.2 + BUS_CUTS * column, TAIL_BUS[0] + 0.39 + ARRAY_PITCH * row)
 
 
 def draw_tail(drawing, start_x):
     """TAIL out at the top edge, a Metal4 strap over the drivers clear of their inputs."""
     inputs = [start_x[bit] - 0.4 for bit in BITS]
-    clearance = 1.0 + 0.2 + 0.3                       # strap, input riser, space
+    clearance = STRAP_HALF + 0.2 + 0.3                # strap, input riser, space
     x = min((0.05 * step for step in range(-100, 101)),
             key=lambda x: (any(abs(x - other) < clearance for other in inputs), abs(x)))
-    assert not any(abs(x - other) < 1.5 for other in inputs)
-    for dx in (-0.63, -0.21, 0.21, 0.63):
-        for dy in (-0.41, 0.0, 0.41):
-            drawing.via("Via2", x + dx, middle(TAIL_BUS) + dy)
-            drawing.via("Via3", x + dx, middle(TAIL_BUS) + dy)
-    drawing.box("Metal3", x - 0.8, TAIL_BUS[0], x + 0.8, TAIL_BUS[1])
-    drawing.box("Metal4", x - 1.0, TAIL_BUS[0], x + 1.0, TOP_Y)
-    drawing.pin("Metal4", "TAIL", x - 1.0, TOP_Y - 0.6, x + 1.0, TOP_Y)
+    assert not any(abs(x - other) < clearance for other in inputs)
+    for column in range(-4, 5):
+        for row in range(4):
+            drawing.via("Via3", x + ARRAY_PITCH * column, TAIL_BUS[0] + 0.39 + ARRAY_PITCH * row)
+    drawing.box("Metal4", x - STRAP_HALF, TAIL_BUS[0], x + STRAP_HALF, TOP_Y)
+    drawing.pin("Metal4", "TAIL", x - STRAP_HALF, TOP_Y - 0.6, x + STRAP_HALF, TOP_Y)
 
 
 # ------------------------------------------------------------------------------
@@ -394,9 +435,9 @@ def draw(layout):
 
     # side risers and bottom pins
     drawing.box("Metal3", VBN_X - 0.3, BOTTOM_Y, VBN_X + 0.3, (ROWS - 1) * ROW_PITCH - 0.13)
-    drawing.box("Metal3", VSS_X - 0.3, BOTTOM_Y, VSS_X + 0.3, DRIVER_Y - 0.5)
+    drawing.box("Metal3", VSS_RISER[0], BOTTOM_Y, VSS_RISER[1], DRIVER_Y - 0.5)
     drawing.pin("Metal3", "VBN", VBN_X - 0.3, BOTTOM_Y, VBN_X + 0.3, BOTTOM_Y + 0.6)
-    drawing.pin("Metal3", "VSS", VSS_X - 0.3, BOTTOM_Y, VSS_X + 0.3, BOTTOM_Y + 0.6)
+    drawing.pin("Metal3", "VSS", VSS_RISER[0], BOTTOM_Y, VSS_RISER[1], BOTTOM_Y + 0.6)
     drawing.pin("Metal4", "VDD", VDD_X - 0.3, BOTTOM_Y, VDD_X + 0.3, BOTTOM_Y + 0.6)
     return cell, drawing.pins
 

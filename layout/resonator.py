@@ -15,20 +15,30 @@ ROW_LEFT      = -(2 * UNITS * CONTACT_PITCH + 0.30) / 2      # diffusion edge
 # Metal2 tracks, bottom and top edges
 # The inner and outer tracks sit 1 um apart, because at 0.3 um their side
 # coupling put 14.8 fF between TP and TN and at 1 um 8.2 fF (Magic, this cell alone).
-INNER_TOP    = (2.45, 3.07)
-OUTER_TOP    = (4.07, 4.77)     # 0.7 um to hold the risers' via pairs
+# The drain tracks carry the pair's DC, up to 4.2 mA a side at code 31 and
+# fast, against 2 mA/um of Metal2, so the outer one is 2.2 um and the inner,
+# which carries half a side, 1.15 um.
+INNER_TOP    = (2.45, 3.60)
+OUTER_TOP    = (4.60, 6.80)
 INNER_BOTTOM = (-1.22, -0.60)
 OUTER_BOTTOM = (-2.92, -2.22)
-TAIL_TRACK   = (0.40, 1.60)     # over the diffusion
+TAIL_TRACK   = (-0.30, 2.20)    # 2.5 um for half the tail, 4.2 mA
+SOURCE_CUTS  = (0.40, 1.60)     # source cuts over the diffusion
 TIE_ROW      = (-3.82, -3.04)   # substrate tie Activ
 
 # change-over x positions
-JOG          = (-0.45, -0.15)   # Metal2 jog beside the centre
-METAL3_FAR   = -2.10            # far via of the Metal3 bridge
-METAL3_NEAR  = 0.90             # near via of the Metal3 bridge
+JOG          = (-1.25, -0.15)   # Metal2 jog beside the centre, 1.1 um for 2.1 mA
+METAL3_FAR   = -2.10            # far via of the gate tracks' Metal3 bridge
+METAL3_NEAR  = 0.90             # near via of the gate tracks' Metal3 bridge
+DRAIN_FAR    = -3.60            # first of the drain bridge's far cut columns
+DRAIN_NEAR   = 0.60             # first of its near cut columns
+BRIDGE_CUTS  = 4                # columns at each end, 8 cuts for 2.1 mA
+BRIDGE_HALF  = 0.55             # drain bridge, 1.1 um of Metal3
 
 RISER_HALF   = 0.13             # half width, Metal1 risers
-TAIL_ROWS    = (-0.41, 0.0, 0.41) if TAIL_TRACK[1] - TAIL_TRACK[0] >= 1.1 else (-0.205, 0.205)   # cut rows across TAIL
+SOURCE_ROWS  = (-0.41, 0.0, 0.41)                 # cut rows across each source
+ARRAY_PITCH  = 0.48             # 0.19 um cuts at the 0.29 um array space
+TAIL_HALF    = 2.5              # Metal3 and Metal4 at the centre, 8.4 mA in all
 
 
 def contact_x(column):
@@ -89,9 +99,9 @@ def draw_risers(drawing):
     # sources to TAIL
     for column in range(0, 2 * UNITS + 1, 2):
         x = contact_x(column)
-        drawing.box("Metal1", x - 0.105, TAIL_TRACK[0] - 0.06, x + 0.105, TAIL_TRACK[1] + 0.06)
-        for offset in TAIL_ROWS:
-            drawing.via("Via1", x, middle(TAIL_TRACK) + offset)
+        drawing.box("Metal1", x - 0.105, SOURCE_CUTS[0] - 0.06, x + 0.105, SOURCE_CUTS[1] + 0.06)
+        for offset in SOURCE_ROWS:
+            drawing.via("Via1", x, middle(SOURCE_CUTS) + offset)
 
 
 # ------------------------------------------------------------------------------
@@ -100,11 +110,13 @@ def draw_risers(drawing):
 def draw_tracks(drawing):
     """Metal2 tracks and the change-over, returns TP's end vertical."""
     end = contact_x(0) - 0.15 - 0.25           # inner face of the end verticals, clear of TAIL
-    vertical = (end - 0.70, end)
+    vertical = (end - (OUTER_TOP[1] - OUTER_TOP[0]), end)
     inner_end = contact_x(1) - 0.25
+    far_cuts = [DRAIN_FAR + ARRAY_PITCH * column for column in range(BRIDGE_CUTS)]
+    near_cuts = [DRAIN_NEAR + ARRAY_PITCH * column for column in range(BRIDGE_CUTS)]
 
     # TP outer and TN inner, left half
-    drawing.box("Metal2", vertical[0], OUTER_TOP[0], METAL3_FAR + 0.20, OUTER_TOP[1])
+    drawing.box("Metal2", vertical[0], OUTER_TOP[0], far_cuts[-1] + 0.16, OUTER_TOP[1])
     drawing.box("Metal2", vertical[0], OUTER_BOTTOM[0], JOG[1], OUTER_BOTTOM[1])
     drawing.box("Metal2", vertical[0], OUTER_BOTTOM[0], vertical[1], OUTER_TOP[1])
     drawing.box("Metal2", inner_end, INNER_TOP[0], JOG[1], INNER_TOP[1])
@@ -128,23 +140,27 @@ def draw_tracks(drawing):
     drawing.box("Metal2", JOG[0], OUTER_BOTTOM[0], JOG[1], INNER_BOTTOM[1])
 
     # Metal3 bridges, TP at the top and TN at the bottom
-    drawing.box("Metal3", METAL3_FAR - 0.20, OUTER_TOP[0], METAL3_NEAR + 0.20, OUTER_TOP[1])
-    drawing.box("Metal3", METAL3_NEAR - 0.20, INNER_TOP[0], METAL3_NEAR + 0.20, OUTER_TOP[1])
-    track_vias(drawing, "Via2", METAL3_FAR, OUTER_TOP)
-    track_vias(drawing, "Via2", METAL3_NEAR, INNER_TOP)
+    # TP's carries half its drain current, so it is wide and has eight cuts at each end.
+    band = (middle(OUTER_TOP) - BRIDGE_HALF, middle(OUTER_TOP) + BRIDGE_HALF)
+    drawing.box("Metal3", far_cuts[0] - 0.16, band[0], near_cuts[-1] + 0.16, band[1])
+    drawing.box("Metal3", near_cuts[0] - 0.16, INNER_TOP[0], near_cuts[-1] + 0.16, band[1])
+    for x in far_cuts:
+        track_vias(drawing, "Via2", x, band)
+    for x in near_cuts:
+        track_vias(drawing, "Via2", x, INNER_TOP)
     drawing.box("Metal3", METAL3_FAR - 0.20, INNER_BOTTOM[0], METAL3_NEAR + 0.20, INNER_BOTTOM[1])
     drawing.box("Metal3", METAL3_NEAR - 0.20, OUTER_BOTTOM[0], METAL3_NEAR + 0.20, INNER_BOTTOM[1])
     track_vias(drawing, "Via2", METAL3_FAR, INNER_BOTTOM)
     track_vias(drawing, "Via2", METAL3_NEAR, OUTER_BOTTOM)
 
-    # TAIL over the row, out by a Metal4 strap down the centre
+    # TAIL over the row, out by a Metal4 strap down the centre, 45 cuts a level
     drawing.box("Metal2", contact_x(0) - 0.15, TAIL_TRACK[0], contact_x(2 * UNITS) + 0.15, TAIL_TRACK[1])
-    for offset in TAIL_ROWS:
-        for x in (-0.42, 0.0, 0.42):
-            drawing.via("Via2", x, middle(TAIL_TRACK) + offset)
-            drawing.via("Via3", x, middle(TAIL_TRACK) + offset)
-    drawing.box("Metal3", -0.60, TAIL_TRACK[0], 0.60, TAIL_TRACK[1])
-    drawing.box("Metal4", -0.60, TIE_ROW[0], 0.60, TAIL_TRACK[1])
+    for column in range(-4, 5):
+        for row in range(-2, 3):
+            drawing.via("Via2", ARRAY_PITCH * column, middle(TAIL_TRACK) + ARRAY_PITCH * row)
+            drawing.via("Via3", ARRAY_PITCH * column, middle(TAIL_TRACK) + ARRAY_PITCH * row)
+    drawing.box("Metal3", -TAIL_HALF, TAIL_TRACK[0], TAIL_HALF, TAIL_TRACK[1])
+    drawing.box("Metal4", -TAIL_HALF, TIE_ROW[0], TAIL_HALF, TAIL_TRACK[1])
     return vertical
 
 
@@ -180,7 +196,7 @@ def draw(layout):
     # ports
     drawing.pin("Metal2", "TP", vertical[0], OUTER_TOP[0], vertical[1], OUTER_TOP[1])
     drawing.pin("Metal2", "TN", -vertical[1], OUTER_TOP[0], -vertical[0], OUTER_TOP[1])
-    drawing.pin("Metal4", "TAIL", -0.60, TIE_ROW[0], 0.60, TIE_ROW[1])
+    drawing.pin("Metal4", "TAIL", -TAIL_HALF, TIE_ROW[0], TAIL_HALF, TIE_ROW[1])
     drawing.pin("Metal1", "VSS", span[0] + 0.02, middle(TIE_ROW) - 0.25, span[0] + 1.5, middle(TIE_ROW) + 0.25)
     return cell, drawing.pins
 
