@@ -5,7 +5,8 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build tables cosim layout extract picture test tune wake seq blocks crossings bank noise signoff clean
+.PHONY: all build tables cosim layout extract picture antenna test tune wake seq blocks crossings bank noise \
+        twotone signoff clean
 
 all: build
 
@@ -26,6 +27,9 @@ layout:
 extract: layout
 	$(SIGNOFF) extract layout/extract.toml core
 	$(PYTHON) tools/fingers.py build/extracted/core.spice build/extracted/core.merged.spice
+
+antenna: layout
+	$(PYTHON) tools/antenna.py build/gds/core.gds core
 
 picture: layout
 	$(PYTHON) tools/layout_png.py build/gds/core.gds doc/figures/core_layout.png
@@ -61,6 +65,9 @@ bank: extract
 
 noise: extract
 	$(PYTHON) tools/blocks.py noise slow_hot --extracted
+
+twotone: extract
+	$(PYTHON) tools/blocks.py twotone tt,fast,slow_hot --extracted
 
 # ------------------------------------------------------------------------------
 # Sign-off

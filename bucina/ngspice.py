@@ -73,6 +73,11 @@ def corner_value(name, default):
     return float(os.environ.get(f"SIGNOFF_{name.upper()}", default))
 
 
+def corner_name():
+    """The corner signoff runs, or tt outside it."""
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
 def work_folder(name):
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "work")) / name
     folder.mkdir(parents=True, exist_ok=True)
