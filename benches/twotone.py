@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bucina import measure, ngspice, trim                              # noqa: E402
+from bucina import measure, ngspice, trim, wake                        # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Tones and window
@@ -79,9 +79,8 @@ def run_tones(folder, setting, level_dbm, step):
     if table_path.exists():
         table_path.unlink()
     ngspice.run(ngspice.deck(body, title=f"{name} two-tone transient"), folder, name, timeout=7200)
-    table = ngspice.read_table(table_path)
-    keep = np.concatenate(([True], np.diff(table["time"]) > 0))
-    time, voltage = table["time"][keep], table["v(mixin)"][keep]
+    table = wake.unique_times(ngspice.read_table(table_path))
+    time, voltage = table["time"], table["v(mixin)"]
     lower, upper = centre - SPACING, centre + SPACING
     power = spectrum_dbm(time, voltage, (lower, upper, 2 * lower - upper, 2 * upper - lower))
     fundamental = (power[lower] + power[upper]) / 2
