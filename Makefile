@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build tables cosim layout extract picture antenna test tune wake seq blocks crossings bank noise \
+.PHONY: all build tables cosim layout extract picture antenna flow routed-picture test tune wake seq blocks crossings bank noise \
         twotone signoff clean
 
 all: build
@@ -13,7 +13,7 @@ all: build
 # ------------------------------------------------------------------------------
 # Build from source
 # ------------------------------------------------------------------------------
-build: tables cosim extract
+build: tables cosim extract flow
 
 tables:
 	$(PYTHON) tools/gmid.py build/gmid
@@ -33,6 +33,12 @@ antenna: layout
 
 picture: layout
 	$(PYTHON) tools/layout_png.py build/gds/core.gds doc/figures/core_layout.png
+
+flow:
+	bash flow/flow.sh build/flow
+
+routed-picture: flow
+	$(PYTHON) tools/layout_png.py build/flow/bucina_seq.gds doc/figures/sequencer_routed.png 480x480 --no-fill
 
 # ------------------------------------------------------------------------------
 # Tests and benches

@@ -457,3 +457,23 @@ gave a core that passes DRC, LVS and the kit's antenna deck.
 The unit row's rail has the least room, 4 % at a row of 25 live units, because the drain
 risers of the row below leave it no more height. The wider lines moved the span at tt by
 5 and 8 MHz, to 4857.4 and 5642.5 MHz (``span.py`` on the new extraction).
+
+22. Platform grid left no room for the density fill
+===================================================
+
+The platform's supply grid rings the core on the top metals, which needs a 17.5 um margin
+around the rows. Neither that ring nor the platform's fill brought the kit's density rules
+within reach, and the platform fills no Activ or GatPoly at all. The sequencer now takes its
+supplies on TopMetal1 and TopMetal2 stripes with no ring (``flow/pdn.tcl``), keeps a 6 um
+margin outside the rows for front-end fill, and ``flow/fill.py`` fills every layer to the kit's
+filler rules after the stock flow. The routed block then shows no marker of the kit's deck,
+density included (``flow`` bench).
+
+23. Routed netlist ports in the writer's order
+==============================================
+
+OpenROAD's ``write_cdl`` lists the top subcircuit's ports in its own order, not the RTL's, so
+a bench that instantiated the routed sequencer by position would have tied ports to the wrong nets.
+``flow/netlist.py`` rewrites the header in the RTL's order, refuses a netlist whose port set
+differs, and checks at the typical corner that every output sits within 0.12 V of VSS with EN
+low.
