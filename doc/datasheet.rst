@@ -122,7 +122,7 @@ at its q40 is nearest the channel is used.
 The core is drawn from the kit's PCells by ``layout/core.py``, which places three blocks drawn
 by ``layout/resonator.py``, ``layout/qdac.py`` and ``layout/bank.py`` and wires them by
 coordinates. ``make layout`` writes ``build/gds/core.gds``. The core measures 100.4 by
-204.5 um. The tail DAC sits at the bottom, the pair above it and the bank on top, under the
+210.7 um. The tail DAC sits at the bottom, the pair above it and the bank on top, under the
 transformer. TP lies left and TN right of one mirror axis through all three blocks.
 
 .. image:: figures/core_layout.png
@@ -181,9 +181,9 @@ the layout to the schematic (96 devices and 17 ports). It extracts capacitance o
 writes each finger as its own device, and ``tools/fingers.py`` merges the equal fingers of a
 group into one instance of the kit's device with ``m``, which gave the same response as the
 unmerged netlist and simulates five times faster. Every bench of the whole circuit uses that
-merged netlist. The extraction puts 68.6 fF of wiring on TP, 75.8 fF on TN, 12.9 fF between
-them, and about 41 fF on each switch node of bank bit 4. TN carries 7 fF more than TP
-because the fixed capacitor's bottom plate is on its side.
+merged netlist. The extraction of the widened core (``make extract``) puts 76.6 fF of wiring
+on TP and 83.6 fF on TN, each sum counting the 14.0 fF between them. TN carries 7 fF more than
+TP because the fixed capacitor's bottom plate is on its side.
 
 The span bench trims the whole circuit around the extracted core at tt. It gives the figures
 below against the specification's span.
@@ -196,12 +196,23 @@ below against the specification's span.
      - tt
    * - centre of bank code 31 at its Q-40 code (MHz)
      - at most 4900
-     - 4862.6
+     - 4857.4
    * - centre of bank code 0 at its Q-40 code (MHz)
      - at least 5600
-     - 5650.6
+     - 5642.5
 
-Antenna rules and electromigration were not checked. Both stand in ``signoff/pending``.
+4.3 Antenna and current density
+-------------------------------
+
+signoff's DRC of the core runs no antenna rule, so ``make antenna`` runs the kit's antenna
+deck on the drawn core on one thread, in CI after the build. It found no violation of its 31
+rules. A test places a 200 um poly gate and sees the deck flag it.
+
+The core's metal carries the tail current at Q code 31 at fast, 8.43 mA, the supply current at
+code 31 less that with QON low on the extracted core. Each line on its path was sized against
+the kit's current-density rule, and the table with every line's width and margin is note 21 of
+``doc/design_notes.rst``. The tightest line is the unit row's VSS rail of the tail DAC, with
+4 % margin. The widening moved the span at tt by 5 and 8 MHz to the figures above.
 
 5. Results
 ==========
@@ -437,6 +448,52 @@ with slow devices and bcs resistors, below the plan's 0 dB for that block, becau
 resistor is at its lowest. No row of the specification is affected, since the gain of the whole
 path stays far above 10 dB. The LNA figures are those of its block deck, with a fixed tank in
 place of the filter.
+
+8. Sequencer
+============
+
+8.1 Routed block
+----------------
+
+``make flow`` runs the stock OpenROAD flow on ``rtl/bucina_seq.sv`` for the kit's standard
+cells, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty both repaired, a clock
+of 15.625 ns, a hold margin of 0.10 ns and fill cells without decaps. ``flow/fill.py`` then
+fills every layer to the kit's filler rules. The routed block is shown below without its fill.
+
+.. image:: figures/sequencer_routed.png
+
+The ``flow`` bench of ``signoff run signoff/bucina.toml`` times the routed database at each
+corner alone with a 5 % derate on cells and nets, reads the detailed router's count and runs
+the kit's KLayout deck with density on the filled GDS. Its figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - slow
+     - fast
+   * - worst setup slack (ns)
+     - 2.70
+     - 2.95
+   * - worst hold slack (ns)
+     - 0.34
+     - 0.11
+   * - cells, of which flip-flops
+     - 299, 48
+     -
+   * - cell area (um2)
+     - 4817
+     -
+   * - block (um)
+     - 98.8 by 98.8
+     -
+   * - violations, router and KLayout deck
+     - 0 and 0
+     -
+
+Synthesis gives 239 cells. The flow adds 21 hold delay cells, 9 clock buffers of an H-tree
+over the 48 flip-flops behind the clock gate, and buffers on the ports.
 
 8. Power-down
 =============

@@ -477,3 +477,12 @@ a bench that instantiated the routed sequencer by position would have tied ports
 ``flow/netlist.py`` rewrites the header in the RTL's order, refuses a netlist whose port set
 differs, and checks at the typical corner that every output sits within 0.12 V of VSS with EN
 low.
+
+24. Two-tone levels past the weakly nonlinear range
+===================================================
+
+The first ``make twotone`` drove each tone at -46 and -40 dBm. The IM3 slope between the two
+levels was 2.81 at fast and 2.87 at slow_hot but 2.69 at tt, below the bench's range of 2.7
+to 3.3, so the bench refused the tt figure. A slope under 3 shows terms above the third
+order at the upper level. The levels are now -52 and -46 dBm, where the slope is 2.95 at
+fast and 2.97 at slow_hot.
