@@ -5,15 +5,15 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build tables cosim layout extract picture antenna flow routed-picture test tune wake seq blocks crossings bank noise \
-        twotone signoff clean
+.PHONY: all build tables cosim layout extract picture antenna model flow routed-picture test tune wake seq blocks crossings bank noise \
+        twotone seqpower pdstep signoff clean
 
 all: build
 
 # ------------------------------------------------------------------------------
 # Build from source
 # ------------------------------------------------------------------------------
-build: tables cosim extract flow
+build: tables cosim extract flow model
 
 tables:
 	$(PYTHON) tools/gmid.py build/gmid
@@ -34,11 +34,12 @@ antenna: layout
 picture: layout
 	$(PYTHON) tools/layout_png.py build/gds/core.gds doc/figures/core_layout.png
 
+model:
+	mkdir -p build/models
+	openvaf models/bucina.va -o build/models/bucina.osdi
+
 flow:
 	bash flow/flow.sh build/flow
-
-routed-picture: flow
-	$(PYTHON) tools/layout_png.py build/flow/bucina_seq.gds doc/figures/sequencer_routed.png 480x480 --no-fill
 
 # ------------------------------------------------------------------------------
 # Tests and benches
@@ -74,6 +75,15 @@ noise: extract
 
 twotone: extract
 	$(PYTHON) tools/blocks.py twotone tt,fast,slow_hot --extracted
+
+seqpower: flow extract
+	$(PYTHON) tools/seqpower.py slow
+
+pdstep: flow extract
+	$(PYTHON) tools/pdstep.py fast
+
+routed-picture: flow
+	$(PYTHON) tools/layout_png.py build/flow/bucina_seq.gds doc/figures/sequencer_routed.png 480x480 --no-fill
 
 # ------------------------------------------------------------------------------
 # Sign-off

@@ -13,22 +13,6 @@ from bucina import measure, ngspice, trim, wake                        # noqa: E
 SUPPLY_RAMP   = 100e-9
 ENABLE_TIME   = 300e-9
 STOP          = 1.2e-6
-KICK_PERIOD   = 50e-9
-KICK_GUARD    = 150e-9
-WINDOW_DELAY  = 30e-9
-LAST_WINDOW   = 100e-9
-CONTROL_STOP  = 300e-9
-CONTROL_CODES = 2
-CONTROL_LEVEL = 10e-3
-
-
-def kick_times(start, stop):
-    return list(np.arange(start, stop - KICK_GUARD, KICK_PERIOD))
-
-
-def windows(kicks, stop):
-    spans = [(kick + WINDOW_DELAY, following) for kick, following in zip(kicks, kicks[1:] + [stop])]
-    return spans + [(stop - LAST_WINDOW, stop)]
 
 
 def main():
@@ -41,21 +25,21 @@ def main():
     print(f"setting bank {setting.bank} qcode {setting.qcode} onset {setting.onset}")
 
     # positive control: the pair past onset must be seen to grow
-    control_code = setting.onset + CONTROL_CODES
+    control_code = setting.onset + wake.CONTROL_CODES
     if control_code > trim.CODES - 1:
         raise SystemExit(f"quiet: onset {setting.onset} leaves no code two past it for the control")
-    control = wake.Wake(stop=CONTROL_STOP, enable_time=0.0, trim=0, bank=setting.bank,
+    control = wake.Wake(stop=wake.CONTROL_STOP, enable_time=0.0, trim=0, bank=setting.bank,
                         fixed_codes=(control_code, setting.bank), kicks=[20e-9])
     table = control.run(folder, "control")
     mids, amplitudes = measure.cycle_amplitudes(table["time"], table["v(mixin)"], setting.point.centre)
-    grown = amplitudes[mids >= CONTROL_STOP - 50e-9].max()
+    grown = amplitudes[mids >= wake.CONTROL_STOP - 50e-9].max()
     print(f"control at code {control_code}: {grown * 1e3:.3f} mV in the last 50 ns")
-    if grown <= CONTROL_LEVEL:
+    if grown <= wake.CONTROL_LEVEL:
         raise SystemExit("quiet: the positive control did not grow, so the run cannot see an oscillation")
 
     # power-up with kicks through the whole wake-up
     start = wake.qon_time(ENABLE_TIME)
-    kicks = kick_times(start, STOP)
+    kicks = wake.kick_times(start, STOP)
     run = wake.Wake(stop=STOP, enable_time=ENABLE_TIME, trim=setting.qcode, bank=setting.bank,
                     supply_ramp=SUPPLY_RAMP, kicks=kicks)
     table = run.run(folder, "quiet")
@@ -68,7 +52,7 @@ def main():
     # Amplitude per carrier cycle, so that the slow settling of the bias after
     # QON does not read as an oscillation.
     mids, amplitudes = measure.cycle_amplitudes(time, table["v(mixin)"], setting.point.centre)
-    peaks = [amplitudes[(mids >= low) & (mids < high)].max() for low, high in windows(kicks, STOP)]
+    peaks = [amplitudes[(mids >= low) & (mids < high)].max() for low, high in wake.windows(kicks, STOP)]
     print("window peaks (mV): " + " ".join(f"{peak * 1e3:.4f}" for peak in peaks))
     print(f"idle_osc_mv = {max(peaks) * 1e3:.4f}")
 

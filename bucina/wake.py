@@ -1,9 +1,12 @@
 # ------------------------------------------------------------------------------
-# wake.py  Wake-up transients with the sequencer in d_cosim
+# wake.py  Wake-up and power-down transients of the whole circuit
 # ------------------------------------------------------------------------------
+import os
+import re
 import shutil
 import sys
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -15,9 +18,24 @@ CLOCK_EDGE    = 100e-12
 MAX_STEP      = "6p"           # trap lowers the tank 0.33 %, 17 MHz, at this step
 RELEASE_EDGES = 2
 SETTLE_CYCLES = 16
+ENS_DELAY     = 8e-9           # EN to ENS, 5 to 11 ns over the corners with the RTL's drivers on VDDS
+
+SEQUENCER_OUTPUTS = ("qon", "qcode4", "qcode3", "qcode2", "qcode1", "qcode0",
+                     "bank4", "bank3", "bank2", "bank1", "bank0", "ready")
+CELL_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                    "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+SUPPLY_CELL  = ngspice.ROOT / "cells" / "seqpower.spice"
+CLOCK_BUFFER = "sg13g2_buf_1"
 
 sys.path.insert(0, str(ngspice.ROOT / "benches" / "cosim"))
-from build import build                                                # noqa: E402
+from build import build as compile_rtl                                 # noqa: E402
+
+
+def build(folder):
+    """Compile the RTL into folder beside a copy of the supply cell that sequencer.spice includes."""
+    path = compile_rtl(folder)
+    shutil.copy(SUPPLY_CELL, Path(folder) / SUPPLY_CELL.name)
+    return path
 
 
 def clock_edge(index):
@@ -30,14 +48,150 @@ def first_edge_after(time):
 
 
 def qon_time(enable_time):
-    """Edge at which QON rises: two edges of reset release, then sixteen of settling."""
-    return clock_edge(first_edge_after(enable_time) + RELEASE_EDGES + SETTLE_CYCLES - 1)
+    """Edge at which QON rises: ENS, two edges of reset release, then sixteen of settling."""
+    return clock_edge(first_edge_after(enable_time + ENS_DELAY) + RELEASE_EDGES + SETTLE_CYCLES - 1)
 
 
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v:.6e}" for t, v in points) + ")"
 
 
+# ------------------------------------------------------------------------------
+# Kicks and idle windows
+# ------------------------------------------------------------------------------
+KICK_PERIOD   = 50e-9
+KICK_GUARD    = 150e-9
+WINDOW_DELAY  = 30e-9
+LAST_WINDOW   = 100e-9
+CONTROL_STOP  = 300e-9
+CONTROL_CODES = 2
+CONTROL_LEVEL = 10e-3
+
+
+def kick_times(start, stop):
+    return list(np.arange(start, stop - KICK_GUARD, KICK_PERIOD))
+
+
+def windows(kicks, stop):
+    spans = [(kick + WINDOW_DELAY, following) for kick, following in zip(kicks, kicks[1:] + [stop])]
+    return spans + [(stop - LAST_WINDOW, stop)]
+
+
+# ------------------------------------------------------------------------------
+# Gate netlist of the routed sequencer
+# ------------------------------------------------------------------------------
+class NetlistError(ValueError):
+    """A CDL netlist that cannot be turned into an ngspice subcircuit."""
+
+
+@dataclass
+class GateNetlist:
+    """The routed sequencer as an ngspice subcircuit, with its pins in order."""
+
+    path: Path
+    pins: list
+    instances: int
+
+
+def _spice_name(name):
+    return re.sub(r"[^A-Za-z0-9_]", "_", name)
+
+
+def cdl_subcircuit(text, name="bucina_seq"):
+    """Pins, SPICE text and instance count of one subcircuit of a write_cdl netlist.
+
+    Pins keep their bus form (QTRIM[4]). Every net is renamed to letters,
+    digits and underscores, and a rename that merges two nets is an error.
+    """
+    lines = []
+    for raw in text.splitlines():
+        line = "" if raw.lstrip().startswith("*") else raw.rstrip()
+        if not line.strip():
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise NetlistError("a continuation line opens the netlist")
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+
+    # the subcircuit's own lines
+    start = [k for k, line in enumerate(lines)
+             if line.split()[0].lower() == ".subckt" and len(line.split()) > 1 and line.split()[1] == name]
+    if len(start) != 1:
+        raise NetlistError(f"{len(start)} definitions of subcircuit {name}")
+    ends = [k for k in range(start[0] + 1, len(lines)) if lines[k].split()[0].lower() == ".ends"]
+    if not ends:
+        raise NetlistError(f"subcircuit {name} has no .ENDS")
+    header, body = lines[start[0]], lines[start[0] + 1:ends[0]]
+
+    nets = {}
+
+    def net(word):
+        plain = word.replace("\\", "")
+        renamed = _spice_name(plain)
+        if nets.setdefault(renamed, plain) != plain:
+            raise NetlistError(f"nets {nets[renamed]} and {plain} both become {renamed}")
+        return renamed
+
+    pins = [word.replace("\\", "") for word in header.split()[2:]]
+    if len(set(pins)) != len(pins):
+        raise NetlistError(f"subcircuit {name} repeats a pin")
+    out = [".subckt " + name + " " + " ".join(net(pin) for pin in pins)]
+
+    names = set()
+    for line in body:
+        words = [word for word in line.split() if word != "/"]
+        if words[0][0].lower() != "x":
+            raise NetlistError(f"line '{line[:60]}' is not a cell instance")
+        parameters = [word for word in words[1:] if "=" in word]
+        terminals = [word for word in words[1:] if "=" not in word]
+        if len(terminals) < 2:
+            raise NetlistError(f"instance {words[0]} has no nets")
+        instance = _spice_name(words[0].replace("\\", ""))
+        if instance.lower() in names:
+            raise NetlistError(f"instance {words[0]} repeats after renaming")
+        names.add(instance.lower())
+        out.append(" ".join([instance, *(net(word) for word in terminals[:-1]), terminals[-1], *parameters]))
+    out.append(f".ends {name}")
+    return pins, "\n".join(out) + "\n", len(body)
+
+
+def gate_netlist(cdl, folder, name="bucina_seq"):
+    """Write the routed sequencer of the CDL file cdl into folder as SPICE."""
+    cdl = Path(cdl)
+    if not cdl.is_file():
+        raise NetlistError(f"no routed netlist {cdl}")
+    pins, text, count = cdl_subcircuit(cdl.read_text(), name)
+    path = Path(folder) / f"{name}_cells.spice"
+    path.write_text(f"* {name} from {cdl}, renamed for ngspice by bucina/wake.py\n" + text)
+    return GateNetlist(path, pins, count)
+
+
+def sequencer_pin_nets():
+    """Deck net of each pin of the routed sequencer."""
+    nets = {"CLK": "clkpin", "EN": "ens", "VDD": "vddcells", "VSS": "0"}
+    for word in ("QTRIM", "BANKIN"):
+        nets.update({f"{word}[{bit}]": f"{word.lower()}{bit}" for bit in range(5)})
+    for output in SEQUENCER_OUTPUTS:
+        pin = output.upper() if output in ("qon", "ready") else f"{output[:-1].upper()}[{output[-1]}]"
+        nets[pin] = f"{output}_cell"
+    return nets
+
+
+def sequencer_instance(pins):
+    """Instance line of the routed sequencer, its pins connected by name."""
+    nets = sequencer_pin_nets()
+    unknown = [pin for pin in pins if pin not in nets]
+    missing = [pin for pin in nets if pin not in pins]
+    if unknown or missing:
+        raise NetlistError(f"routed sequencer pins differ: unknown {unknown}, missing {missing}")
+    return "xcells " + " ".join(nets[pin] for pin in pins) + " bucina_seq"
+
+
+# ------------------------------------------------------------------------------
+# Whole-circuit transient
+# ------------------------------------------------------------------------------
 @dataclass
 class Wake:
     """One transient of the whole circuit with its sources."""
@@ -53,6 +207,8 @@ class Wake:
     fixed_codes: tuple = None
     saves: tuple = ("v(mixin)", "v(qon)", "v(en)")
     max_step: str = MAX_STEP
+    cells: GateNetlist = None
+    uic: bool = False
 
     def circuit(self, vdd, vdd_dig, temp):
         reference = trim.reference_current(temp)
@@ -79,10 +235,13 @@ class Wake:
         lines.append("rreference vdd iref 1meg")
 
         # codes
+        # A code bit at 1 is taken from the digital supply, so that the current
+        # into the sequencer's input pins counts in the supply's current.
+        lines.append("vcodes   vddd vddcodes dc 0")
         for name, word in (("qtrim", self.trim), ("bankin", self.bank)):
             for bit in range(4, -1, -1):
-                level = vdd_dig if (word >> bit) & 1 else 0
-                lines.append(f"v{name}{bit} {name}{bit} 0 dc {level}")
+                rail = "vddcodes" if (word >> bit) & 1 else "0"
+                lines.append(f"v{name}{bit} {name}{bit} {rail} dc 0")
 
         # RF source, pad and load
         lines.append(f"vsource  emf 0 dc 0 sin(0 {self.tone:.6e} {self.frequency:.6e})")
@@ -94,7 +253,9 @@ class Wake:
                   "rmixload mixin 0 2k"]
 
         # sequencer or fixed codes
-        if self.fixed_codes is None:
+        if self.cells is not None:
+            lines += self.cell_lines()
+        elif self.fixed_codes is None:
             lines.append("xsequencer clk en qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 "
                          "bankin4 bankin3 bankin2 bankin1 bankin0 qon qcode4 qcode3 qcode2 qcode1 qcode0 "
                          "bank4 bank3 bank2 bank1 bank0 ready vddd 0 sequencer")
@@ -116,26 +277,43 @@ class Wake:
             lines.append(f"ikick xdut.tn xdut.tp {pwl(points)}")
         return "\n".join(lines)
 
+    def cell_lines(self):
+        """The routed sequencer behind seqpower, its clock from one kit buffer."""
+        # Each part has its own 0 V source on the digital supply, so that the
+        # bench can split the current.
+        return ["vclockpower  vddd vddclock  dc 0",
+                f"xclockbuffer clockdrive clk vddclock 0 {CLOCK_BUFFER}",
+                "vclockpin    clockdrive clkpin dc 0",
+                "vswitchpower vddd vddswitch dc 0",
+                "xpower en ens vddswitch vdds 0 " + " ".join(f"{name}_cell" for name in SEQUENCER_OUTPUTS),
+                "+ " + " ".join(SEQUENCER_OUTPUTS) + " seqpower",
+                "vcells       vdds vddcells  dc 0",
+                sequencer_instance(self.cells.pins)]
+
     def run(self, folder, name):
         """Run the transient in folder and return its table of saved vectors."""
         vdd = ngspice.corner_value("vdd", 1.2)
         vdd_dig = ngspice.corner_value("vdd_dig", vdd)
         temp = ngspice.corner_value("temp", 27.0)
-        if self.fixed_codes is None:
+        includes = []
+        if self.cells is not None:
+            includes = [CELL_LIBRARY, self.cells.path, SUPPLY_CELL]
+        elif self.fixed_codes is None:
             build(folder)
-        shutil.copy(ngspice.ROOT / "benches" / "cosim" / "sequencer.spice", folder / "sequencer.spice")
+            shutil.copy(ngspice.ROOT / "benches" / "cosim" / "sequencer.spice", folder / "sequencer.spice")
+            includes = ["sequencer.spice"]
         table = folder / f"{name}.txt"
         if table.exists():
             table.unlink()
         body = "\n".join([
             self.circuit(vdd, vdd_dig, temp),
-            ".include sequencer.spice" if self.fixed_codes is None else "",
+            *(f".include {path}" for path in includes),
             ".options method=trap",
             ".control",
             "set wr_vecnames",
             "set wr_singlescale",
             f"save {' '.join(self.saves)}",
-            f"tran {self.max_step} {self.stop:.6e} 0 {self.max_step}",
+            f"tran {self.max_step} {self.stop:.6e} 0 {self.max_step}" + (" uic" if self.uic else ""),
             f"wrdata {name}.txt {' '.join(self.saves)}",
             ".endc",
         ])

@@ -484,5 +484,60 @@ low.
 The first ``make twotone`` drove each tone at -46 and -40 dBm. The IM3 slope between the two
 levels was 2.81 at fast and 2.87 at slow_hot but 2.69 at tt, below the bench's range of 2.7
 to 3.3, so the bench refused the tt figure. A slope under 3 shows terms above the third
-order at the upper level. The levels are now -52 and -46 dBm, where the slope is 2.95 at
-fast and 2.97 at slow_hot.
+order at the upper level. The levels are now -52 and -46 dBm, where the slope is 2.91 at
+tt, 2.95 at fast and 2.97 at slow_hot, and the 2 ps step at tt moves IM3 by 0.33 dB.
+
+25. RTL reference beside the routed cells
+=========================================
+
+``make seqpower`` first ran the RTL in ``d_cosim`` in the same deck as the routed cells, to
+compare their outputs cycle by cycle. ngspice rejected steps after Icarus had already moved
+on, and the shim reported a time reversal 7 times in 440 ns, so the run failed. The RTL now
+runs in its own Icarus bench with the same clock edges and EN raised at the cells' measured
+ENS time, and ``tools/seqpower.py`` compares the two sample by sample.
+
+26. Power-down from an operating point
+======================================
+
+Starting ``pd`` from an operating point agreed with the supply ramp at fast (2.5626 against
+2.5624 uA), but at slow the transient after it ran past 10 CPU-minutes and was stopped. The
+bench keeps the ramp from 0 V with ``uic``. At tt the analog part is then still settling in
+the window, so its figure reads 3 % high (0.953 against 0.925 uA).
+
+27. Clock pin share read from ringing
+=====================================
+
+The clock pin's share, taken as the positive part of the pin current, read 3.6 uA at fast.
+Trapezoidal steps of 1 ns leave a capacitor's current ringing from step to step. The bench
+now integrates the pin's charge over each high half-period, which gives 0.37 uA, and a test
+feeds it a ringing current.
+
+28. Clock buffer outside the power-down budget
+==============================================
+
+The plan's power-down budget at fast, 2.5 uA, has shares for the analog part, the header, the
+clock pin and the clamps, but none for the kit buffer that drives CLK from vdd_dig. That buffer
+draws 0.73 uA at fast, so the figure is 2.56 uA, over the budget though half the 5 uA limit.
+Every share of the budget that has one is met. The buffer stands for the chip's clock driver
+and stays in the figure.
+
+29. Model runs stopped at code and EN edges
+===========================================
+
+The sequencer run around the model stopped with "timestep too small" at bank and EN edges.
+Outputs from one clock edge crossed within 1e-19 s of each other, and the breakpoints of their
+PWL sources could not be met. Every stepped input of that run now comes from a B source with
+``pwl(time, ...)``, which sets no breakpoints, and each recorded code is redrawn as a clean
+100 ps ramp. A B source's ``pwl`` carries on along its last slope past its last point, which
+in one trial drove EN to thousands of volts, so each source ends with a flat point 1 s past
+the run.
+
+30. Model's IIP3 set by its buffer
+==================================
+
+A tanh limit at the buffer's headroom of 0.37 V compressed by 0.52 dB at 0.1 V on P, where the
+transistor buffer compresses by 0.065 dB, and that alone put the model's IIP3 3.6 dB low at
+tt. The limit is now fitted to the buffer's own compression at four drive levels, which
+raised the model's IIP3 at tt from -27.6 to -24.9 dBm. Fitting the pair to its describing
+function at 5.25 GHz instead of its DC curve gained only 0.5 dB at tt, and the pair stays on
+its DC curve.

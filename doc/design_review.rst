@@ -175,6 +175,59 @@ requirements, the plan and the built netlists. Its findings are the G rows below
        square root of that ratio.
      - The qdac block deck ``benches/blocks/qdac.sp`` steps the code across the carry both
        ways. Its figures are in the design notes.
+   * - H1
+     - The sequencer synthesised onto the kit's typical cells (172 cells, 48 flip-flops) and
+       simulated at transistor level at fast with EN low drew 3.1 uA with the clock stopped
+       and 4.0 uA with it running. With the analog part's 1.48 uA that is 5.5 uA against
+       the 5 uA limit, before the flow adds its clock tree and hold buffers.
+     - serious
+     - ``cells/seqpower.spice`` puts the sequencer's cells behind a PMOS header switched by EN,
+       with ENS released only once the sequencer's rail is up and a clamp on each output.
+       The budget at fast is 2.5 uA, of which the sequencer 1.0 uA.
+     - Row ``pd_current`` with the routed gate netlist at transistor level behind the header,
+       at all four corners.
+   * - H2
+     - The sequencer's cells add about 2,500 PSP devices to ``pd``, which at its 20 ps step
+       would take 20 to 45 minutes a corner.
+     - serious
+     - ``pd`` runs at a maximum step near 1 ns with the clock edges as breakpoints, since
+       power-down carries no RF. ``pd``, ``model`` and the flow have their own shares of the
+       CI time.
+     - ``make pdstep`` doubles the run and halves the step at fast, outside CI. ``.ci/run``
+       prints its processor time.
+   * - H3
+     - The clock came from an ideal source through 50 ohm, so the charge of the clock pin
+       never reached the power-down figure.
+     - moderate
+     - The clock reaches CLK through one kit buffer on vdd_dig, so its charge is counted.
+     - Row ``pd_current``, whose bench prints the clock buffer's share.
+   * - H4
+     - A model input of a resistor in series with a capacitor cannot be matched, so the
+       model's gain reads 5.6 dB low, and the model had no IREF port.
+     - serious
+     - The model's input is the gate and source coils in series with Cgs and the real part
+       wT Ls, taken from the LNA with its coils and the pad ESD. IREF is a port.
+     - Row ``model_agreement`` at all four corners.
+   * - H5
+     - Gain compared at the transistors' centre fails on a 0.65 % centre error alone, and
+       the model had no capacitance at P.
+     - moderate
+     - Each response's gain is taken at its own centre, the centre and Q errors are printed
+       beside it, and the admittance at P is taken at each corner.
+     - Row ``model_agreement``, with ``model.centre_err_mhz`` and ``model.q_err_pct``.
+   * - H6
+     - A tanh limit with a cubic term fitted to the same curve counts the third order twice,
+       so the model's IIP3 reads 3 dB low.
+     - moderate
+     - The tanh's limit and the cubic term come from one fit, the cubic term only the residual.
+     - Stretch row ``iip3``, beside the transistors' two-tone run of ``make twotone``.
+   * - H7
+     - The flow's stock fill cells include decaps that break the kit's Metal1 rules after
+       detailed routing, and an unfilled block of 172 cells cannot meet the metal density.
+     - moderate
+     - FILL_CELLS of ``sg13g2_fill_1`` and ``sg13g2_fill_2`` only, USE_FILL = 1, and the kit's
+       whole deck with density on the routed GDS.
+     - Row ``flow_drc``.
 
 2. Noted, not changed
 =====================

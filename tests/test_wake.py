@@ -1,0 +1,139 @@
+# ------------------------------------------------------------------------------
+# test_wake.py  Routed netlist reader and power-down sums
+# ------------------------------------------------------------------------------
+import sys
+
+import numpy as np
+import pytest
+
+from bucina import ngspice, wake
+from bucina.wake import NetlistError
+from conftest import CASES, ROOT
+
+sys.path.insert(0, str(ROOT / "benches"))
+import pd                                                              # noqa: E402
+
+CASE = (CASES / "routed.cdl").read_text()
+
+
+# ------------------------------------------------------------------------------
+# CDL reader
+# ------------------------------------------------------------------------------
+def test_pins_keep_bus_names_and_order():
+    pins, text, count = wake.cdl_subcircuit(CASE, "buffers")
+    assert pins == ["A[0]", "A[1]", "Y[0]", "Y[1]", "VSS", "VDD"]
+    assert count == 4
+    assert text.splitlines()[0] == ".subckt buffers A_0_ A_1_ Y_0_ Y_1_ VSS VDD"
+
+
+def test_continuations_joined_and_names_made_plain():
+    _, text, _ = wake.cdl_subcircuit(CASE, "buffers")
+    lines = text.splitlines()
+    assert "XY_0___inv_ net_0_ A_0_ VDD VSS sg13g2_inv_1" in lines
+    assert "Xhold1 Y_0_ net_0_ VDD VSS sg13g2_inv_1" in lines
+    assert "Xoutput3 Y_1_ n_2 VDD VSS sg13g2_buf_1" in lines
+    assert lines[-1] == ".ends buffers"
+    assert not any("other" in line for line in lines)
+
+
+def test_renaming_that_merges_two_nets_fails():
+    merged = CASE.replace("Xinput2 n$2", "Xinput2 net_0_")
+    with pytest.raises(NetlistError, match="both become"):
+        wake.cdl_subcircuit(merged, "buffers")
+
+
+@pytest.mark.parametrize("text, message", [
+    (CASE.replace(".SUBCKT buffers", ".SUBCKT others"), "0 definitions"),
+    (CASE.replace(".ENDS", "*"), "no .ENDS"),
+    (CASE.replace("Xinput2 n$2", "Minput2 n$2"), "not a cell instance"),
+    (CASE.replace("Xhold1", "Xinput2"), "repeats"),
+])
+def test_netlists_that_cannot_be_read_fail(text, message):
+    with pytest.raises(NetlistError, match=message):
+        wake.cdl_subcircuit(text, "buffers")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(NetlistError, match="no routed netlist"):
+        wake.gate_netlist(tmp_path / "absent.cdl", tmp_path)
+
+
+def test_routed_buffers_run_on_the_kit_cells(simulate, tmp_path):
+    netlist = wake.gate_netlist(CASES / "routed.cdl", tmp_path, "buffers")
+    nets = {"A[0]": "a0", "A[1]": "a1", "Y[0]": "y0", "Y[1]": "y1", "VSS": "0", "VDD": "vdd"}
+    folder = simulate("routed_run", header=ngspice.typical_header(), cells=wake.CELL_LIBRARY,
+                      netlist=netlist.path, pins=" ".join(nets[pin] for pin in netlist.pins))
+    log = (folder / "routed_run.log").read_text()
+    values = dict(line.replace(" ", "").split("=") for line in log.splitlines() if line.startswith("v(y"))
+    assert float(values["v(y0)"]) == pytest.approx(1.2, abs=1e-3)
+    assert float(values["v(y1)"]) == pytest.approx(0.0, abs=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Sequencer pins
+# ------------------------------------------------------------------------------
+def test_sequencer_pins_connect_by_name_in_any_order():
+    pins = list(wake.sequencer_pin_nets())[::-1]
+    words = wake.sequencer_instance(pins).split()
+    nets = dict(zip(pins, words[1:-1]))
+    assert words[-1] == "bucina_seq"
+    assert nets["EN"] == "ens" and nets["CLK"] == "clkpin" and nets["VDD"] == "vddcells"
+    assert nets["QCODE[4]"] == "qcode4_cell" and nets["BANKIN[0]"] == "bankin0"
+
+
+def test_sequencer_with_a_strange_pin_fails():
+    pins = [pin for pin in wake.sequencer_pin_nets() if pin != "READY"] + ["SCAN_IN"]
+    with pytest.raises(NetlistError, match="unknown \\['SCAN_IN'\\], missing \\['READY'\\]"):
+        wake.sequencer_instance(pins)
+
+
+# ------------------------------------------------------------------------------
+# Power-down sums
+# ------------------------------------------------------------------------------
+def steady_table(stop, points, values):
+    time = np.linspace(0, stop, points)
+    table = {"time": time}
+    for part, (vector, sign) in pd.PARTS.items():
+        table[vector] = np.full(points, sign * values[part])
+    high = ((time - wake.clock_edge(0)) % wake.CLOCK_PERIOD) < wake.CLOCK_PERIOD / 2
+    table[pd.PIN] = np.where(high, 2 * values["pin"], -2 * values["pin"])
+    return table
+
+
+VALUES = {"analog": 1.3e-6, "digital": 1.3e-6, "clock": 1.1e-6, "pin": 0.5e-6, "switch": 0.15e-6,
+          "codes": 0.05e-6, "header": 0.1e-6}
+
+
+def test_parts_add_up_to_the_figure():
+    means = pd.window_means(steady_table(250e-9, 20000, VALUES), 250e-9)
+    total, parts = pd.split(means)
+    assert total == pytest.approx(2.6e-6)
+    assert parts["clamps and ENS"] == pytest.approx(0.05e-6)
+    assert parts["clock buffer"] == pytest.approx(0.6e-6, rel=0.01)
+    assert sum(parts.values()) == pytest.approx(total)
+
+
+def test_clock_pin_counts_only_the_charge_into_it():
+    means = pd.window_means(steady_table(250e-9, 20000, VALUES), 250e-9)
+    assert means["pin"] == pytest.approx(0.5e-6, rel=0.01)
+
+
+def test_ringing_from_step_to_step_adds_no_pin_charge():
+    table = steady_table(250e-9, 20000, VALUES)
+    table[pd.PIN] = table[pd.PIN] + np.where(np.arange(20000) % 2 == 0, 5e-6, -5e-6)
+    means = pd.window_means(table, 250e-9)
+    assert means["pin"] == pytest.approx(0.5e-6, rel=0.01)
+
+
+def test_a_current_no_part_explains_fails():
+    values = dict(VALUES, digital=1.5e-6)
+    means = pd.window_means(steady_table(250e-9, 2000, values), 250e-9)
+    with pytest.raises(ngspice.SimulationError, match="miss"):
+        pd.split(means)
+
+
+def test_a_short_or_sparse_run_fails():
+    with pytest.raises(ngspice.SimulationError):
+        pd.window_means(steady_table(250e-9, 60, VALUES), 250e-9)
+    with pytest.raises(ngspice.SimulationError):
+        pd.window_means(steady_table(200e-9, 2000, VALUES), 250e-9)

@@ -79,8 +79,9 @@ The cost of CI is given next, as printed by `.ci/run` (user and system time of e
 ## Use
 
 Python 3.11 with the packages in `requirements.txt`, ngspice 45 with its shared library and
-XSPICE code models, Icarus Verilog 13, Magic and Netgen (for the core's LVS and extraction)
-and the IHP SG13G2 kit under `$PDK_ROOT` are needed.
+XSPICE code models, Icarus Verilog 13, Magic and Netgen (for the core's LVS and extraction),
+OpenVAF (for the model), KLayout, OpenROAD and Yosys with the OpenROAD flow scripts under
+`$FLOW_HOME` (for the sequencer's flow), and the IHP SG13G2 kit under `$PDK_ROOT` are needed.
 The project's sign-off is the command `signoff`, which must be installed. Only a run whose
 last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every
 item that failed stands in `signoff/pending`.
@@ -113,8 +114,9 @@ The table lists where each part lives.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block: `lna`, `resonator`, `qdac`, `bank`, `buffer`, `bias`, `core`, `bucina` |
-| `models/` | lumped coils and transformer, generated gm/ID tables |
+| `cells/` | one SPICE subcircuit a block: `lna`, `resonator`, `qdac`, `bank`, `buffer`, `bias`, `core`, `bucina`, `seqpower` |
+| `models/` | lumped coils and transformer, generated gm/ID tables, the Verilog-A model `bucina.va` |
+| `flow/` | the sequencer's OpenROAD flow set-up, its fill and its routed-netlist check |
 | `rtl/` | the wake-up sequencer `bucina_seq` |
 | `benches/` | the sign-off benches and the sequencer's co-simulation wrapper |
 | `bucina/` | measurement code, ngspice sessions and the trim search |
