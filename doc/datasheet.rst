@@ -22,9 +22,15 @@ NMOS switches sets the centre. A common-source stage senses the LNA drain and dr
 mixer input through RFOUT. The bias block mirrors the PTAT reference into the LNA, buffer and
 tail DAC, and opens the reference when EN is low.
 
-The pair, the tail DAC and the bank form the drawn core, described in section 4. The coils
+The pair, the tail DAC and the bank form the drawn core, described in section 5. The coils
 and the transformer are lumped models outside it, each with a Q of 10 at 5.25 GHz and 27 C and
 a metal temperature coefficient of 3.9e-3/K.
+
+The wake-up sequencer ``bucina_seq`` is synthesised and routed on the kit's standard cells by
+the stock OpenROAD flow (section 8). Its cells run behind a supply header with delayed enable
+and output clamps, ``cells/seqpower.spice``, so that they draw almost nothing in power-down
+(section 9). A Verilog-A model of the whole macro, ``models/bucina.va``, takes its parameters
+from the blocks at each corner (section 10).
 
 2. Ports
 ========
@@ -97,9 +103,11 @@ The sequencer ``bucina_seq`` drives QON, QCODE and BANK from its own ports, list
 3.1 Wake-up
 -----------
 
-EN must stay low while VDD ramps up, because the sequencer powers up in an unknown state
-otherwise. When EN rises, the sequencer's reset releases two clock edges later and QON is
-held low for 16 cycles while the bias settles. QON then rises, QCODE steps up by one code a
+The sequencer's cells run on their own rail VDDS behind a PMOS header, which EN switches on.
+Its enable ENS rises only once VDDS is up, about 11 ns after EN at slow, so every register
+powers up held in reset. While EN is low, a clamp holds each sequencer output low. When ENS
+rises, the sequencer's reset releases two clock edges later and QON is held low for 16 cycles
+while the bias settles. QON then rises, QCODE steps up by one code a
 cycle to QTRIM, and READY rises. Later QTRIM changes are followed by one code a cycle. A new
 BANKIN is applied only after QCODE has ramped down to 0, and QCODE then ramps back up. QTRIM
 and BANKIN each pass a two-flop synchroniser, and a word is used only after two equal
@@ -113,10 +121,160 @@ which the small-signal tank conductance turns negative. For a bank code, q40 is 
 code below onset whose loaded Q is at least 40. For each channel, the bank code whose centre
 at its q40 is nearest the channel is used.
 
-4. Drawn core
+4. Electrical characteristics
+=============================
+
+The table gives the figures of the CI run of ``signoff run signoff/bucina.toml`` over its four
+corners, tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), slow_hot (ss, 1.08 V,
+105 C, wcs passives) and fast (ff, 1.32 V, 105 C, bcs passives), and its mismatch run. Typ is
+the tt figure, and min and max are the extremes over the corners. Every bench simulated the
+whole circuit in ngspice with the core as extracted from its layout (capacitance only,
+fingers merged) and the LNA, buffer and bias as schematics, which signoff labels "met on the
+schematic". The model rows come from the Verilog-A model, whose parameters the same bench takes
+from those blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 24 8 8 8 7 19
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - View, bench
+   * - Loaded Q after trim
+     - lowest of the three channel settings
+     - 40.1
+     - 40.1
+     - 40.9
+     -
+     - extracted core, ``tune``
+   * - Centre error
+     - each channel at its Q-40 code, worst of the three
+     -
+     - 5.5
+     - 13.3
+     - MHz
+     - extracted core, ``tune``
+   * - Gain, source to MIXIN
+     - at centre, lowest channel
+     - 24.8
+     - 27.1
+     -
+     - dB
+     - extracted core, ``tune``
+   * - Gain, source to MIXIN
+     - at centre, highest channel
+     -
+     - 28.6
+     - 28.9
+     - dB
+     - extracted core, ``tune``
+   * - Noise figure
+     - at centre, highest of the three channels, ``.noise``
+     -
+     - 6.8
+     - 9.4
+     - dB
+     - extracted core, ``tune``
+   * - Return loss
+     - 5.15 to 5.35 GHz
+     - 11.1
+     - 17.0
+     -
+     - dB
+     - extracted core, ``tune``
+   * - Active power
+     - at the Q-40 code
+     - 3.09
+     - 5.83
+     - 9.71
+     - mW
+     - extracted core, ``tune``
+   * - Q-40 code below onset
+     - no mismatch
+     - 6
+     - 6
+     - 9
+     - codes
+     - extracted core, ``margin``
+   * - Q-40 code below onset
+     - 30 mismatch samples at tt, 1.08 V, each of -40 C and 105 C
+     - 6
+     -
+     - 8
+     - codes
+     - extracted core, ``margin``
+   * - Settling from EN
+     - 5250 MHz setting, within 1 dB of final
+     - 314
+     - 392
+     - 485
+     - ns
+     - extracted core with the RTL, ``startup``
+   * - Idle amplitude at MIXIN
+     - no input, kicked, through and after the wake-up
+     - 0.15
+     - 0.19
+     - 0.29
+     - mV
+     - extracted core with the RTL, ``quiet``
+   * - Power-down current
+     - EN low, clock running, sequencer cells included
+     - 0.84
+     - 0.95
+     - 2.56
+     - uA
+     - extracted core and routed cells, ``pd``
+   * - Input 1 dB compression
+     - 5250 MHz setting, available power
+     - -34.0
+     - -34.0
+     - -31.6
+     - dBm
+     - model, ``model``
+   * - IIP3
+     - 5250 MHz setting, tones at fc +/- 2 MHz
+     - -24.9
+     - -24.9
+     - -22.4
+     - dBm
+     - model, ``model``
+   * - Model gain error
+     - each response at its own centre, worst of three channels
+     -
+     - 0.04
+     - 0.44
+     - dB
+     - model against extracted core, ``model``
+
+The active power is judged at tt alone and is given at the other corners for reference. The
+gain at the Q-40 code is taken where Q lies between 40 and the next code's Q, so it can read up
+to about 3 dB above the gain at exactly Q 40. The noise figure's shares by device group at
+slow_hot are in the design notes. The span of the drawn core is given in section 5, the
+sequencer's timing in section 8, and the two-tone run of the transistors beside the model's
+IIP3 in section 10.
+
+The gain stays above the plan's budget of 25 dB at tt and fast, because at 25 dB the tank's
+own noise put the noise figure at slow_hot over 10 dB (design note 8).
+
+The response of the three channel settings at tt, from ``make tune`` on the extracted core, is
+shown below.
+
+.. image:: figures/response_tt.png
+
+A wake-up at tt to the 5250 MHz setting, from ``make wake`` (the ``startup`` bench) on the
+extracted core with the sequencer in co-simulation, is shown below. The dip near
+50 ns is the bias settling through the mixer's coupling capacitor, before QON rises.
+
+.. image:: figures/wake_tt.png
+
+5. Drawn core
 =============
 
-4.1 Floorplan
+5.1 Floorplan
 -------------
 
 The core is drawn from the kit's PCells by ``layout/core.py``, which places three blocks drawn
@@ -173,7 +331,7 @@ The ports of the core are on metal at the edges below.
      - Metal4, Metal3
      - bottom left, on straps that feed all three blocks
 
-4.2 Sign-off of the core
+5.2 Sign-off of the core
 ------------------------
 
 ``signoff run signoff/core.toml`` found no violation in the kit's KLayout deck and matched
@@ -201,7 +359,7 @@ below against the specification's span.
      - at least 5600
      - 5642.5
 
-4.3 Antenna and current density
+5.3 Antenna and current density
 -------------------------------
 
 signoff's DRC of the core runs no antenna rule, so ``make antenna`` runs the kit's antenna
@@ -214,141 +372,13 @@ the kit's current-density rule, and the table with every line's width and margin
 ``doc/design_notes.rst``. The tightest line is the unit row's VSS rail of the tail DAC, with
 4 % margin. The widening moved the span at tt by 5 and 8 MHz to the figures above.
 
-5. Results
-==========
-
-The table gives the figures of one CI run of ``signoff run signoff/bucina.toml`` at the four
-corners. Every bench simulated the whole circuit in ngspice with the core as extracted from
-its layout (capacitance only, fingers merged) and the LNA, buffer and bias as schematics.
-Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), slow_hot (ss, 1.08 V,
-105 C, wcs passives) and fast (ff, 1.32 V, 105 C, bcs passives). signoff labels each row
-"met on the schematic", because three of the four blocks are schematics.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 11 9 9 9 9 19
-
-   * - Figure
-     - Limit
-     - tt
-     - slow
-     - slow_hot
-     - fast
-     - Bench
-   * - loaded Q, lowest channel
-     - >= 40
-     - 40.1
-     - 45.6
-     - 40.6
-     - 41.3
-     - tune
-   * - centre error at 5170 MHz (MHz)
-     - <= 20
-     - 6.0
-     - 12.0
-     - 12.4
-     - 9.5
-     - tune
-   * - centre error at 5250 MHz (MHz)
-     - <= 20
-     - 2.0
-     - 11.6
-     - 7.2
-     - 0.9
-     - tune
-   * - centre error at 5330 MHz (MHz)
-     - <= 20
-     - 1.3
-     - 3.9
-     - 1.6
-     - 7.7
-     - tune
-   * - gain to MIXIN, lowest channel (dB)
-     - >= 10
-     - 27.2
-     - 25.7
-     - 25.1
-     - 28.5
-     - tune
-   * - gain to MIXIN, highest channel (dB)
-     - plan <= 30
-     - 28.6
-     - 25.8
-     - 25.3
-     - 29.3
-     - tune
-   * - noise figure, highest channel (dB)
-     - <= 10
-     - 6.8
-     - 6.2
-     - 9.4
-     - 7.9
-     - tune
-   * - return loss, 5.15 to 5.35 GHz (dB, stretch)
-     - >= 9
-     - 17.0
-     - 13.5
-     - 14.0
-     - 11.1
-     - tune
-   * - active power (mW)
-     - <= 18
-     - 5.66
-     -
-     -
-     -
-     - tune
-   * - Q-40 code below onset (codes)
-     - >= 2
-     - 6
-     - 6
-     - 9
-     - 7
-     - margin
-   * - settling from EN (ns)
-     - <= 1000
-     - 360
-     - 314
-     - 459
-     - 439
-     - startup
-   * - idle amplitude, kicked (mV)
-     - <= 1
-     - 0.20
-     - 0.15
-     - 0.15
-     - 0.30
-     - quiet
-   * - power-down current (uA)
-     - <= 5
-     - 0.012
-     - 0.0002
-     - 0.040
-     - 1.48
-     - pd
-
-The mismatch run, 30 fixed seeds at tt process and 1.08 V, kept the Q-40 code 6 to 7 codes
-below onset at -40 C and 7 to 8 codes at 105 C. Note that the gain at the q40 code is taken
-where Q lies between 40 and the next code's Q, so it can read up to about 3 dB above the gain
-at exactly Q 40. The noise figure is from ``.noise`` on the small-signal circuit, and its
-shares by device group at slow_hot are in the design notes.
-
-The response of the three channel settings at tt, from ``make tune`` on the extracted core, is
-shown below.
-
-.. image:: figures/response_tt.png
-
-A wake-up at tt to the 5250 MHz setting, from ``make wake`` (the ``startup`` bench) on the
-extracted core with the sequencer in co-simulation, is shown below. The dip near
-50 ns is the bias settling through the mixer's coupling capacitor, before QON rises.
-
-.. image:: figures/wake_tt.png
-
 6. Bank and Q codes
 ===================
 
 ``make bank`` trims every bank code at its own Q-40 code on the whole circuit with the
-extracted core, at the four corners, and plots the centre against the bank code.
+extracted core, at the four corners, and plots the centre against the bank code. The run below
+was made on the core as extracted before its metal was widened (design note 21), which moved
+the span at tt by 5 and 8 MHz, and it was not repeated after that change.
 
 .. image:: figures/bank_centre.png
 
@@ -396,7 +426,7 @@ the code below onset, with the onset code dotted.
 ``make crossings`` ran the shortest bench of each block once at the four crossings of the
 specification's ranges: the ``margin`` bench of the whole circuit with the extracted core,
 and the block decks of the LNA, bias, buffer and tail DAC. The table gives the main figures of
-that run.
+that run, which was made before the core's metal was widened and was not repeated.
 
 .. list-table::
    :header-rows: 1
@@ -495,18 +525,389 @@ the kit's KLayout deck with density on the filled GDS. Its figures are listed be
 Synthesis gives 239 cells. The flow adds 21 hold delay cells, 9 clock buffers of an H-tree
 over the 48 flip-flops behind the clock gate, and buffers on the ports.
 
-8. Power-down
+8.2 Wake-up timing
+------------------
+
+A wake-up runs in whole cycles of the 64 MHz clock from the rising edge of ENS, as listed
+below. The times are those of a wake-up to QTRIM 31, the longest, and each holds to within
+one period, set by the clock's phase at ENS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Event
+     - Cycles after ENS
+     - Time (ns)
+     - Run
+   * - ENS rises after EN, at slow
+     -
+     - 11.1
+     - ``make seqpower``
+   * - reset released
+     - 2
+     - 31
+     - RTL
+   * - QON rises, after the bias has settled
+     - 18
+     - 281
+     - RTL
+   * - QCODE reaches QTRIM 31, one code a cycle, and READY rises
+     - 49
+     - 766
+     - RTL
+
+At the 5250 MHz setting the filter settled within 1 dB of its final amplitude 314 to 485 ns
+after EN over the four corners (``startup``). In ``make seqpower`` at slow with QTRIM 5, the
+routed cells raised QON at cycle 17 and READY at cycle 22 of the comparison, the same cycles
+as the RTL.
+
+9. Power-down
 =============
 
-With EN low the reference is opened, every bias line is pulled to its off rail, the tail DAC
-and the bank switches are off and the sequencer's clock is gated.
+9.1 Current by block
+--------------------
 
-9. Verification status
-======================
+With EN low the reference is opened, every bias line is pulled to its off rail, and the tail
+DAC and the bank switches are off. The sequencer's cells sit behind a PMOS header that EN low
+turns off, its clock is gated, and a clamp on each output holds QON, QCODE, BANK and READY low.
 
-The rows of the specification that are judged by the Verilog-A model and by the sequencer's
-flow are not built yet, and each is listed in ``signoff/pending``. The power-down figure counts
-the sequencer's output drivers on the digital supply, but not its synthesised cells, which are
-not yet at transistor level. No antenna rule and no electromigration check was run on the
-drawn core, which ``signoff/pending`` also lists. The noise figure is from ``.noise`` on the
-small-signal circuit.
+The ``pd`` bench simulates the routed gate netlist at transistor level on the kit's
+standard-cell netlists, behind the header, with EN low and the 64 MHz clock driven into CLK by
+one ``sg13g2_buf_1`` on vdd_dig. Its figure is the mean current from VDD and vdd_dig over the
+last 100 ns of a 250 ns run at a maximum step of 1 ns. The parts of the CI run are listed
+below in uA, with the plan's budget at fast.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12 22
+
+   * - Part
+     - tt
+     - slow
+     - slow_hot
+     - fast
+     - budget at fast
+   * - analog part on VDD
+     - 0.035
+     - 0.027
+     - 0.065
+     - 1.345
+     - 1.5
+   * - header off-leakage
+     - 0.001
+     - 0.000
+     - 0.007
+     - 0.107
+     - 0.3
+   * - clamps and ENS
+     - 0.005
+     - 0.003
+     - 0.006
+     - 0.013
+     - 0.2
+   * - clock pin
+     - 0.306
+     - 0.268
+     - 0.270
+     - 0.370
+     - 0.5
+   * - clock buffer
+     - 0.607
+     - 0.541
+     - 0.537
+     - 0.727
+     - none
+   * - code inputs
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.002
+     - none
+   * - total, ``pd.idd_ua``
+     - 0.953
+     - 0.837
+     - 0.886
+     - 2.562
+     - 2.5
+
+The clock buffer stands for the chip's clock driver and is counted because it sits on vdd_dig.
+The plan's budget of 2.5 uA at fast has no share for it, so the figure at fast is over that
+budget though half the limit, and every share that the budget sets is met. ``make pdstep``
+reran fast with the run doubled and with the step halved, and the figure moved by +0.010 % and
+-0.169 %.
+
+9.2 Supply switch
+-----------------
+
+The header is one ``sg13_lv_pmos`` of 64 by 0.2 um, with 20 pF of MIM on the switched rail
+VDDS. Its length of 0.2 um leaks about four times less a micron than 0.13 um at fast, and its
+width carries the running cells with little loss at slow. The droop on VDDS is set by the
+clock edges' charge on the MIM, so a wider header would add leakage and gain nothing.
+``make seqpower`` wakes the routed sequencer through the header at slow and compares its
+outputs with the RTL in Icarus over the first 24 cycles after ENS. Its figures are below, with
+the header's off-current at fast from the ``pd`` run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Figure
+     - Value
+   * - header on-resistance at slow (ohm)
+     - 58
+   * - header off-current at fast, from ``pd`` (uA)
+     - 0.11
+   * - EN to VDDS within 50 mV (ns)
+     - 8.9
+   * - EN to ENS (ns)
+     - 11.1
+   * - largest droop of VDDS while running (mV)
+     - 24.3
+   * - mean current of the running cells (uA)
+     - 89
+   * - output samples that differ from the RTL
+     - 0 of 288
+
+.. image:: figures/seqpower_wake.png
+
+While the supplies ramp with EN low, ENS rises briefly to 0.12 V at fast and about 0.2 V at
+slow, far below any cell's threshold, while VDDS stays under 4 mV.
+
+10. Model
+=========
+
+10.1 Equations
+--------------
+
+``models/bucina.va`` is a Verilog-A model of the macro with the ports of ``bucina``, IREF
+included. ``make model`` compiles it with OpenVAF into ``build/models/bucina.osdi``, and the
+``model`` bench compiles its own copy. Its parts follow the circuit as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Part
+     - Equation
+   * - LNA input
+     - Zin = jw(Lg + Ls) + Rg + Rs + 1/(jwCgs) + Rin, where Rg and Rs are the coils' losses at
+       a Q of 10 at 5.25 GHz with the metal's temperature coefficient and Rin stands for wT Ls
+   * - LNA output
+     - a current Gm times the voltage across Cgs into node P
+   * - Node P
+     - a conductance Gp in parallel with Cp through its series resistance Rp
+   * - Transformer
+     - the primary L1 and two secondary halves, coupled to each other by 0.5 and to the
+       primary by 0.7 times the square root of 0.75, each with its coil loss
+   * - Tank
+     - C0 and Gt across TP and TN, and for each bank bit k a capacitance dCk in series with
+       its switch resistance Rk, switched by the bit and by EN
+   * - Pair
+     - i = -A tanh(G_pair v / A) + g3 v^3, with G_pair = a sqrt(I) + b I + c I^1.5 of the
+       tail current I, and A and g3 in proportion to I from one fit of the pair's DC curve,
+       so that g3 holds only what the tanh leaves
+   * - Tail
+     - the fixed leg and the binary bits, switched by QON and QCODE, through the tail DAC's
+       time constant
+   * - Buffer
+     - Av times V(P), inverted and limited by swing tanh(x / swing), out through Rout and
+       Cout about its operating voltage
+   * - Codes and bias
+     - each code pin is a smooth step about VDD/2, every bias follows the current into IREF,
+       and EN gates it
+
+10.2 Parameters
+---------------
+
+The ``model`` bench takes the parameters at each corner from its own runs of the LNA with its
+coils and the pad ESD, the buffer into the mixer load, the extracted core against bank and Q
+code, and the pair's DC curve. The main parameters of the CI run are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Parameter
+     - tt
+     - fast
+     - slow_hot
+     - slow
+   * - Cgs (fF)
+     - 161
+     - 147
+     - 171
+     - 175
+   * - Rin (ohm)
+     - 43.0
+     - 51.3
+     - 37.7
+     - 34.7
+   * - Gm (mS)
+     - 3.46
+     - 4.00
+     - 3.15
+     - 2.79
+   * - Cp (fF), Rp (ohm), Gp (uS)
+     - 106, 20.2, 182
+     - 107, 21.1, 159
+     - 104, 18.8, 194
+     - 103, 17.8, 197
+   * - Av, Rout (ohm)
+     - 1.87, 159
+     - 1.81, 142
+     - 1.77, 170
+     - 1.77, 178
+   * - buffer swing (V)
+     - 0.88
+     - 0.84
+     - 0.69
+     - 0.92
+   * - C0 (pF), Gt (uS)
+     - 1.346, 146
+     - 1.234, 164
+     - 1.459, 160
+     - 1.457, 142
+   * - dC4 (fF), R4 (ohm)
+     - 286, 7.2
+     - 254, 7.7
+     - 318, 10.3
+     - 318, 8.5
+   * - fixed leg, bit 4 (mA)
+     - 1.21, 2.29
+     - 1.60, 3.03
+     - 1.37, 2.48
+     - 0.87, 1.64
+   * - G_pair fit a, b, c
+     - 0.041, 1.98, -10.5
+     - 0.038, 1.66, -8.0
+     - 0.040, 1.83, -10.8
+     - 0.052, 2.18, -13.5
+   * - A and g3 per ampere of tail
+     - 0.641, 1.21
+     - 0.631, 0.48
+     - 0.646, 0.52
+     - 0.638, 3.35
+   * - tail time constant (ps)
+     - 88
+     - 64
+     - 145
+     - 144
+
+The fit of G_pair takes the tail current I in amperes and gives siemens. The model's own
+defaults are the tt column.
+
+10.3 Agreement with the transistors
+-----------------------------------
+
+At each corner the ``model`` bench trims the transistors to the three channel settings and
+runs the model at the same bank and Q codes. Each response is read at its own centre. The
+largest errors over the three settings in the CI run are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - slow
+     - slow_hot
+     - fast
+   * - gain error at centre (dB), limit 1
+     - 0.043
+     - 0.040
+     - 0.437
+     - 0.054
+   * - centre error (MHz)
+     - 0.86
+     - 0.91
+     - 0.98
+     - 0.89
+   * - Q error (%)
+     - 1.4
+     - 1.4
+     - 5.8
+     - 1.4
+   * - model's gain, lowest channel (dB), limit 10
+     - 27.14
+     - 24.81
+     - 25.28
+     - 28.40
+   * - wake-up failures, limit 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The Q error at slow_hot is largest at the 5170 MHz setting, whose Q code lies far below its
+onset. G_pair is taken at bank code 0 and used at every bank code, which may explain it.
+
+10.4 Compression and intercept
+------------------------------
+
+The model's 1 dB compression point comes from a staircase of input levels at the 5250 MHz
+setting, and its IIP3 from two tones at fc +/- 2 MHz at two levels 6 dB apart, below the
+compression point by 15 dB or more, with an IM3 slope within 0.3 of 3 over a whole number of
+beat periods. ``make twotone`` ran the same two-tone test on the transistors with the extracted
+core at -52 and -46 dBm a tone, over a 500 ns window of two beat periods at a 4 ps step. At tt
+a 2 ps step moved IM3 by 0.33 dB. Both are given below, input levels as available power from
+50 ohm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - slow
+     - slow_hot
+     - fast
+   * - model, input 1 dB compression (dBm)
+     - -34.0
+     - -31.6
+     - -31.9
+     - -32.3
+   * - model, IIP3 (dBm)
+     - -24.9
+     - -22.4
+     - -22.7
+     - -23.2
+   * - transistors, IIP3 (dBm)
+     - -23.4
+     - not run
+     - -21.1
+     - -22.2
+   * - transistors, IM3 slope
+     - 2.91
+     - not run
+     - 2.97
+     - 2.95
+
+The model reads 1.0 to 1.7 dB below the transistors, so the ``iip3`` row judged on the model is
+the more cautious figure. The model's pair follows its DC curve, which at 5.25 GHz compresses
+about 23 % more than the pair does.
+
+10.5 Sequencer around the model
+-------------------------------
+
+The same bench drives the model with the RTL in ``d_cosim`` through a fixed-seed sequence of
+wake-ups, QTRIM steps and BANKIN changes at random clock phases, with the tank kicked by
+10 uA for 100 ps every 50 ns as in the ``quiet`` bench. Each wake-up carries a tone of 4 mV
+at MIXIN. It fails if it does not settle within 1 us of EN or if its final amplitude differs
+from the model's small-signal gain by more than 1 dB. A step also fails if QON, QCODE and BANK
+differ from the codes asked, and a window fails if the idle amplitude exceeds 1 mV. The bench first holds the model two codes past onset and stops unless
+that grows.
+
+11. Verification status
+=======================
+
+Every row of the specification is met in the CI run at every corner it names, on the views
+given in section 4. The run caught the six planted faults, each a patch applied to a copy:
+the pair's gate on its own drain and the open tail strap by the core's LVS, a wake-up trimmed
+past onset by ``quiet``, the two sequencer faults by its bench, and the buffer's input device
+cut to 2 um by the ``model`` bench's gain row.
+
+Some checks were not made. The noise figure is from ``.noise`` on the small-signal circuit.
+The extraction is capacitance only. The two-tone run of the transistors was not made at slow.
+The bank and crossing runs predate the widened core. The dual-mode notch variant is not
+started, and it stands in ``signoff/pending``.
