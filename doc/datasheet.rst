@@ -266,8 +266,8 @@ shown below.
 .. image:: figures/response_tt.png
 
 A wake-up at tt to the 5250 MHz setting, from ``make wake`` (the ``startup`` bench) on the
-extracted core with the sequencer in co-simulation, is shown below. The dip near
-50 ns is the bias settling through the mixer's coupling capacitor, before QON rises.
+extracted core with the sequencer in co-simulation behind its header, is shown below. The dip
+near 60 ns is the bias settling through the mixer's coupling capacitor, before QON rises.
 
 .. image:: figures/wake_tt.png
 
