@@ -29,52 +29,63 @@ oscillate.
 
 ## Results
 
-The figures below come from a CI run of `signoff run signoff/bucina.toml` on this design.
-The tune, margin, startup, quiet and pd benches made them in ngspice on the whole circuit,
-with the resonator core as extracted from its drawn layout (capacitance only) and the LNA,
-buffer and bias as transistor-level schematics. The rows that the specification marks
-"extracted core" (centre, gain, noise figure, return loss) and the rows it marks "transistors"
-all ran on that netlist. None is from the model, which does not exist yet. Corners are tt
-(1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), slow_hot (ss, 1.08 V, 105 C, wcs
-passives) and fast (ff, 1.32 V, 105 C, bcs passives).
+The figures below come from a CI run of `signoff run signoff/bucina.toml` on this design,
+which ended `SIGNOFF PASS`. The tune, margin, startup, quiet and pd benches made them in ngspice
+on the whole circuit, with the resonator core as extracted from its drawn layout (capacitance
+only) and the LNA, buffer and bias as transistor-level schematics. The pd bench adds the
+routed sequencer at transistor level behind its supply header. The model rows come from the
+Verilog-A model, whose parameters the model bench takes from those blocks at each corner.
+Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), slow_hot (ss, 1.08 V,
+105 C, wcs passives) and fast (ff, 1.32 V, 105 C, bcs passives).
 
 | Row | Limit | tt | slow | slow_hot | fast |
 |---|---|---|---|---|---|
-| loaded Q after trim, lowest channel (`main`, `main_tt`) | at least 40 | 40.1 | 45.6 | 40.6 | 41.3 |
-| centre error at 5170 MHz (MHz) | at most 20 | 6.0 | 12.0 | 12.4 | 9.5 |
-| centre error at 5250 MHz (MHz) | at most 20 | 2.0 | 11.6 | 7.2 | 0.9 |
-| centre error at 5330 MHz (MHz) | at most 20 | 1.3 | 3.9 | 1.6 | 7.7 |
-| gain to MIXIN at centre, lowest channel (dB) | at least 10 | 27.2 | 25.7 | 25.1 | 28.5 |
-| noise figure at centre, highest channel (dB) | at most 10 | 6.8 | 6.2 | 9.4 | 7.9 |
+| loaded Q after trim, lowest channel (`main`, `main_tt`) | at least 40 | 40.06 | 40.70 | 40.65 | 40.90 |
+| centre error at 5170 MHz (MHz) | at most 20 | 0.2 | 7.6 | 8.9 | 7.2 |
+| centre error at 5250 MHz (MHz) | at most 20 | 4.9 | 12.5 | 13.3 | 5.6 |
+| centre error at 5330 MHz (MHz) | at most 20 | 5.5 | 10.7 | 8.4 | 8.1 |
+| gain to MIXIN at centre, lowest channel (dB) | at least 10 | 27.1 | 24.8 | 25.1 | 28.4 |
+| noise figure at centre, highest channel (dB) | at most 10 | 6.8 | 6.1 | 9.4 | 7.8 |
 | Q-40 code below onset, no mismatch (codes) | at least 2 | 6 | 6 | 9 | 7 |
-| wake-up settling from EN (ns) | at most 1000 | 360 | 314 | 459 | 439 |
-| largest idle amplitude at MIXIN, kicked (mV) | at most 1 | 0.20 | 0.15 | 0.15 | 0.30 |
-| power-down current (uA) | at most 5 | 0.012 | 0.0002 | 0.040 | 1.48 |
-| active power at the Q-40 code (mW) | at most 18 | 5.66 | | | |
-| return loss across 5.15 to 5.35 GHz (dB, stretch) | at least 9 | 17.0 | 13.5 | 14.0 | 11.1 |
+| wake-up settling from EN (ns) | at most 1000 | 392 | 314 | 485 | 454 |
+| largest idle amplitude at MIXIN, kicked (mV) | at most 1 | 0.19 | 0.15 | 0.15 | 0.29 |
+| power-down current with the sequencer's cells (uA) | at most 5 | 0.95 | 0.84 | 0.89 | 2.56 |
+| active power at the Q-40 code (mW) | at most 18 | 5.83 | | | |
+| return loss across 5.15 to 5.35 GHz (dB, stretch) | at least 9 | 17.0 | 13.6 | 14.1 | 11.1 |
+| model against transistors, gain at centre (dB) | at most 1 | 0.04 | 0.04 | 0.44 | 0.05 |
+| model's gain, lowest channel (dB) | at least 10 | 27.1 | 24.8 | 25.3 | 28.4 |
+| model's IIP3 at the 5250 MHz setting (dBm, stretch) | at least -25 | -24.9 | -22.4 | -22.7 | -23.2 |
+| wake-up failures of the sequencer around the model | at most 0 | 0 | 0 | 0 | 0 |
 
 The mismatch run (30 fixed seeds at tt process and 1.08 V) kept the Q-40 code 6 to 7 codes
 below onset at -40 C and 7 to 8 codes at 105 C, against a limit of 2. The sequencer's Icarus
 bench reported 0 failures and 0 unknown outputs.
 
+The sequencer, routed by the stock OpenROAD flow (`make flow`, part of the build), has 299
+cells on a block of 98.8 by 98.8 um. The flow bench found a worst setup slack of 2.70 ns and a
+worst hold slack of 0.11 ns with a 5 % derate at the kit's slow and fast corners, and no
+violation of the router or of the kit's KLayout deck with density.
+
 The drawn core has its own configuration, `signoff/core.toml`, whose run ends `SIGNOFF PASS`.
 It found no DRC violation, matched the layout to the schematic, and its `span` bench put the
-centre of bank code 31 at 4862.6 MHz and of bank code 0 at 5650.6 MHz at tt, against limits of
-at most 4900 and at least 5600 MHz. Five planted faults were caught: the pair's gate on its own
-drain and the open tail strap by the core's LVS, a wake-up trimmed past onset by the `quiet`
-bench, and the two sequencer faults by its bench.
-The Verilog-A model and the sequencer's flow are not built yet, so their rows stand in
-`signoff/pending`, and the run of `signoff/bucina.toml` ends `SIGNOFF OPEN`.
+centre of bank code 31 at 4857.4 MHz and of bank code 0 at 5642.5 MHz at tt, against limits of
+at most 4900 and at least 5600 MHz. The kit's antenna deck (`make antenna`, in CI) found no
+violation on the core. Six planted faults were caught: the pair's gate on its own drain and
+the open tail strap by the core's LVS, a wake-up trimmed past onset by the `quiet` bench, the
+two sequencer faults by its bench, and the buffer's input device cut to 2 um by the model
+bench's gain row. Only the dual-mode notch variant stands in `signoff/pending`.
 
-The gain to MIXIN reaches 29.3 dB at fast, within the plan's 30 dB. It stays above 25 dB
-because at 25 dB the tank's own noise pushed the noise figure at slow_hot over 10 dB.
+Two budgets of the plan are exceeded while the limits hold. The gain to MIXIN is 27.1 dB at tt
+and 28.4 dB at fast, over the plan's 25 dB, because at 25 dB the tank's own noise pushed the
+noise figure at slow_hot over 10 dB. The power-down current at fast is 2.56 uA against the
+plan's 2.5 uA, because the budget has no share for the kit buffer that drives CLK (0.73 uA).
 
 The cost of CI is given next, as printed by `.ci/run` (user and system time of every process).
 
 | Run | Cores | Processor time | Wall time |
 |---|---|---|---|
-| `bash .ci/run` | 8 | 100 CPU-minutes | 25 min |
-| `taskset -c 0,1 bash .ci/run` | 2 | 99 CPU-minutes | 64 min |
+| `bash .ci/run` | 8 | 127 CPU-minutes | 31 min |
+| `taskset -c 0,1 bash .ci/run` | 2 | 113 CPU-minutes | 72 min |
 
 ## Use
 
@@ -96,7 +107,10 @@ make tune
 The drawn core is built by `make layout` (`build/gds/core.gds`) and extracted by
 `make extract`. Runs that CI does not make are make targets whose results the datasheet
 records: `make blocks` (block decks at the four corners), `make crossings`, `make bank`
-(centre and Q against code), `make noise` (noise shares at slow_hot) and `make wake`.
+(centre and Q against code), `make noise` (noise shares at slow_hot), `make wake`,
+`make twotone` (two-tone intercept of the transistors), `make seqpower` (the routed sequencer
+waking through its header), `make pdstep` (the power-down figure against run length and step)
+and `make routed-picture`.
 
 The tests pass with:
 
@@ -104,8 +118,9 @@ The tests pass with:
 python3 -m pytest -q tests
 ```
 
-CI (`.ci/run`) installs the Python packages, builds the gm/ID tables, the co-simulation image
-and the drawn core with its extraction from source, runs the tests, runs `signoff run` on each
+CI (`.ci/run`) installs the Python packages, builds the gm/ID tables, the co-simulation image,
+the drawn core with its extraction, the routed sequencer and the compiled model from source,
+runs the kit's antenna deck on the core, runs the tests, runs `signoff run` on each
 configuration in `signoff/`, prints `signoff/pending`, and prints its processor time.
 
 ## Layout of the repository
