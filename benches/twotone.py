@@ -25,14 +25,9 @@ SAMPLE      = 2e-12             # uniform grid for the FFT
 SLOPE       = (2.7, 3.3)        # IM3 slope that marks the weakly nonlinear range
 
 
-def emf_peak(power_dbm):
-    """Peak open-circuit voltage of a 50 ohm source that makes power_dbm available."""
-    return math.sqrt(8 * 50 * 1e-3 * 10 ** (power_dbm / 10))
-
-
 def tone_circuit(temp, bank, qcode, centre, level_dbm):
     """The AC bench circuit with two sine sources in series for the RF source."""
-    amplitude = emf_peak(level_dbm)
+    amplitude = measure.emf_for_dbm(level_dbm)
     text = trim.bench_circuit(temp)
     source = "vsource   emf     0      dc 0 ac {acrf}"
     if source not in text:
@@ -89,13 +84,10 @@ def run_tones(folder, setting, level_dbm, step):
 
 
 def intercept(levels, fundamentals, thirds):
-    """Input power where the fitted fundamental and IM3 lines cross, with their slopes."""
-    span = levels[1] - levels[0]
-    slope_fundamental = (fundamentals[1] - fundamentals[0]) / span
-    slope_third = (thirds[1] - thirds[0]) / span
+    """Input power where the fundamental and IM3 lines cross, with their slopes."""
+    crossing, slope_third, slope_fundamental = measure.line_intercept(levels, fundamentals, thirds)
     if not SLOPE[0] <= slope_third <= SLOPE[1]:
         raise measure.MeasurementError(f"IM3 slope {slope_third:.2f} lies outside {SLOPE}: not weakly nonlinear")
-    crossing = levels[0] + (fundamentals[0] - thirds[0]) / (slope_third - slope_fundamental)
     return crossing, slope_fundamental, slope_third
 
 

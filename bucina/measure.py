@@ -476,3 +476,28 @@ def bank_linearity(codes, centres, low=5.1e9, high=5.4e9):
         raise MeasurementError("the centres do not fall with the code")
     dnl = steps / mean - 1
     return float(np.max(steps)), mean, float(np.max(np.abs(dnl)))
+
+
+# ------------------------------------------------------------------------------
+# Two tones
+# ------------------------------------------------------------------------------
+def emf_for_dbm(level_dbm, source_ohms=50.0):
+    """Peak open-circuit voltage of a source that makes level_dbm available."""
+    return math.sqrt(8 * source_ohms * 1e-3 * 10 ** (level_dbm / 10))
+
+
+def line_intercept(levels_dbm, fundamental_db, intermodulation_db):
+    """Input intercept of the lines through two levels, with both slopes."""
+    levels = _vector("levels", levels_dbm, minimum=2)
+    fundamental = _vector("fundamental", fundamental_db, minimum=2)
+    intermodulation = _vector("intermodulation", intermodulation_db, minimum=2)
+    _same_length(levels=levels, fundamental=fundamental, intermodulation=intermodulation)
+    if levels.size != 2 or levels[0] == levels[1]:
+        raise MeasurementError("the intercept takes exactly two distinct input levels")
+    run = levels[1] - levels[0]
+    fundamental_slope = (fundamental[1] - fundamental[0]) / run
+    intermodulation_slope = (intermodulation[1] - intermodulation[0]) / run
+    if intermodulation_slope <= fundamental_slope:
+        raise MeasurementError("the intermodulation line does not rise faster than the fundamental")
+    intercept = levels[0] + (fundamental[0] - intermodulation[0]) / (intermodulation_slope - fundamental_slope)
+    return float(intercept), float(intermodulation_slope), float(fundamental_slope)

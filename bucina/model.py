@@ -22,7 +22,6 @@ TOP_LEVEL        = ngspice.ROOT / "cells" / "bucina.spice"
 MODEL_NAME       = "bucina_corner"
 CENTRE           = 5.25e9
 BAND             = (5.1e9, 5.4e9, 7)          # start, stop, points of the block sweeps
-SOURCE_OHMS      = 50.0
 REFERENCE_SHUNT  = 1e6
 COIL_Q           = 10.0
 COIL_TC1         = 3.9e-3
@@ -263,10 +262,6 @@ def lag_time(time, current, edge):
 # ------------------------------------------------------------------------------
 # Tones, intercept and compression
 # ------------------------------------------------------------------------------
-def emf_for_dbm(level_dbm):
-    return math.sqrt(8 * SOURCE_OHMS * 1e-3 * 10 ** (level_dbm / 10))
-
-
 def tone_amplitudes(time, voltage, frequencies, start, stop):
     """Peak amplitude of each tone from a rectangular-window DFT over start to stop.
 
@@ -295,23 +290,6 @@ def tone_amplitudes(time, voltage, frequencies, start, stop):
     samples = CubicSpline(time[inside], voltage[inside])(grid)
     spectrum = np.fft.rfft(samples) / points
     return [float(2 * abs(spectrum[int(round(b))])) for b in bins]
-
-
-def line_intercept(levels_dbm, fundamental_db, intermodulation_db):
-    """Input intercept of the lines through two levels, with both slopes."""
-    levels = measure._vector("levels", levels_dbm, minimum=2)
-    fundamental = measure._vector("fundamental", fundamental_db, minimum=2)
-    intermodulation = measure._vector("intermodulation", intermodulation_db, minimum=2)
-    measure._same_length(levels=levels, fundamental=fundamental, intermodulation=intermodulation)
-    if levels.size != 2 or levels[0] == levels[1]:
-        raise MeasurementError("the intercept takes exactly two distinct input levels")
-    run = levels[1] - levels[0]
-    fundamental_slope = (fundamental[1] - fundamental[0]) / run
-    intermodulation_slope = (intermodulation[1] - intermodulation[0]) / run
-    if intermodulation_slope <= fundamental_slope:
-        raise MeasurementError("the intermodulation line does not rise faster than the fundamental")
-    intercept = levels[0] + (fundamental[0] - intermodulation[0]) / (intermodulation_slope - fundamental_slope)
-    return float(intercept), float(intermodulation_slope), float(fundamental_slope)
 
 
 def compression_point(levels_dbm, gains_db, drop_db=1.0):
@@ -717,7 +695,7 @@ def compression(folder, osdi, card, temp, vdd, point, centre, gain_db):
     envelope = []
     for index, level in enumerate(levels):
         begin = index * DWELL
-        envelope += [(begin + (EDGE if index else 0.0), emf_for_dbm(level)), (begin + DWELL, emf_for_dbm(level))]
+        envelope += [(begin + (EDGE if index else 0.0), measure.emf_for_dbm(level)), (begin + DWELL, measure.emf_for_dbm(level))]
     points = " ".join(f"{t:.6e} {v:.6e}" for t, v in envelope)
     source = [f"venvelope  envelope 0     pwl({points})",
               f"bsource    emf     0      v = v(envelope)*sin({2 * math.pi * centre:.9e}*time)"]
@@ -728,7 +706,7 @@ def compression(folder, osdi, card, temp, vdd, point, centre, gain_db):
     for index, level in enumerate(levels):
         end = (index + 1) * DWELL - EDGE
         amplitude = tone_amplitudes(time, mixin, [centre], end - cycles / centre, end)[0]
-        gains.append(20 * math.log10(amplitude / (emf_for_dbm(level) / 2)))
+        gains.append(20 * math.log10(amplitude / (measure.emf_for_dbm(level) / 2)))
     if abs(gains[0] - gain_db) > SMALL_SIGNAL_DB:
         raise ngspice.SimulationError(f"the staircase's first level gives {gains[0]:.2f} dB against "
                                       f"{gain_db:.2f} dB from .ac, so its integration is not trusted")
@@ -744,7 +722,7 @@ def two_tone_grid(centre):
 
 def two_tone(folder, osdi, card, temp, vdd, point, lower, upper, beat, level_dbm, name):
     """Fundamental and third-order amplitudes at MIXIN for two tones of level_dbm each."""
-    emf = emf_for_dbm(level_dbm)
+    emf = measure.emf_for_dbm(level_dbm)
     source = [f"vtonelow   emf     mid    dc 0 sin(0 {emf:.9e} {lower:.9e})",
               f"vtonehigh  mid     0      dc 0 sin(0 {emf:.9e} {upper:.9e})"]
     time, mixin = rf_run(folder, osdi, card, temp, vdd, point, source, TONE_SETTLE + beat, name)
@@ -765,7 +743,7 @@ def intercept(folder, osdi, card, temp, vdd, point, centre, p1db):
                           f"two_tone_{attempt}_{index}") for index, level in enumerate(levels)]
         fundamental = [entry[0] for entry in found]
         third = [entry[1] for entry in found]
-        iip3, slope, fundamental_slope = line_intercept(levels, fundamental, third)
+        iip3, slope, fundamental_slope = measure.line_intercept(levels, fundamental, third)
         if abs(slope - IM3_SLOPE[0]) <= IM3_SLOPE[1]:
             return {"iip3": iip3, "slope": slope, "fundamental_slope": fundamental_slope,
                     "levels": levels, "lower": lower, "upper": upper,

@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from bucina import model, ngspice
+from bucina import measure, model, ngspice
 from bucina.measure import MeasurementError
 from conftest import CASES
 
@@ -146,7 +146,7 @@ def test_intercept_of_slope_one_and_slope_three_lines():
     levels = [-50.0, -44.0]
     fundamental = [level + 20 for level in levels]
     third = [3 * level + 20 + 2 * 30 for level in levels]
-    iip3, slope, fundamental_slope = model.line_intercept(levels, fundamental, third)
+    iip3, slope, fundamental_slope = measure.line_intercept(levels, fundamental, third)
     assert iip3 == pytest.approx(-30.0)
     assert slope == pytest.approx(3.0)
     assert fundamental_slope == pytest.approx(1.0)
@@ -154,7 +154,7 @@ def test_intercept_of_slope_one_and_slope_three_lines():
 
 def test_intercept_needs_two_levels():
     with pytest.raises(MeasurementError):
-        model.line_intercept([-50.0, -50.0], [-30.0, -30.0], [-90.0, -90.0])
+        measure.line_intercept([-50.0, -50.0], [-30.0, -30.0], [-90.0, -90.0])
 
 
 def test_compression_point_between_levels():

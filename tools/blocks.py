@@ -54,10 +54,9 @@ def deck_figures(name, corner):
 # ------------------------------------------------------------------------------
 # Bench scripts
 # ------------------------------------------------------------------------------
-def script_figures(name, corner, extracted=False):
-    """Run benches/NAME.py at a corner as signoff would, with the schematics or the extracted core."""
+def corner_environment(corner, folder, extracted=False):
+    """The variables that signoff sets for a command bench at a corner, in a fresh copy of os.environ."""
     process, passives, vdd, temp = CORNERS[corner]
-    folder = ROOT / "build" / "blocks" / corner / name
     folder.mkdir(parents=True, exist_ok=True)
     corner_file = folder / "header.spice"
     corner_file.write_text(ngspice.corner_header(process, passives, vdd, temp))
@@ -68,6 +67,13 @@ def script_figures(name, corner, extracted=False):
         if not EXTRACTED_CORE.is_file():
             raise ngspice.SimulationError(f"no extracted core {EXTRACTED_CORE}: run signoff extract first")
         environment["SIGNOFF_NETLIST"] = str(EXTRACTED_CORE)
+    return environment
+
+
+def script_figures(name, corner, extracted=False):
+    """Run benches/NAME.py at a corner as signoff would, with the schematics or the extracted core."""
+    folder = ROOT / "build" / "blocks" / corner / name
+    environment = corner_environment(corner, folder, extracted)
     done = subprocess.run([sys.executable, str(ROOT / "benches" / f"{name}.py")], cwd=ROOT,
                           env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / "run.log").write_text(done.stdout)

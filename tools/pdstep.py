@@ -12,8 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tools"))
 
 import pd                                                              # noqa: E402
-from blocks import CORNERS, EXTRACTED_CORE                             # noqa: E402
-from bucina import ngspice                                             # noqa: E402
+from blocks import corner_environment                                  # noqa: E402
 
 LIMIT = 0.02
 
@@ -21,19 +20,6 @@ LIMIT = 0.02
 RUNS = (("as in pd",      1,      1.0),
         ("run doubled",   2,      1.0),
         ("step halved",   1,      0.5))
-
-
-def corner_environment(corner, folder):
-    """The variables that signoff sets for a command bench, with the extracted core."""
-    process, passives, vdd, temp = CORNERS[corner]
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(ngspice.corner_header(process, passives, vdd, temp))
-    if not EXTRACTED_CORE.is_file():
-        raise ngspice.SimulationError(f"no extracted core {EXTRACTED_CORE}: run make extract first")
-    os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(EXTRACTED_CORE), SIGNOFF_DIR=str(folder),
-                      SIGNOFF_CORNER=corner, SIGNOFF_VDD=str(vdd), SIGNOFF_VDD_DIG=str(vdd),
-                      SIGNOFF_TEMP=str(temp))
 
 
 def processor_seconds():
@@ -44,7 +30,7 @@ def processor_seconds():
 def main():
     corner = sys.argv[1] if len(sys.argv) > 1 else "fast"
     folder = ROOT / "build" / "pdstep" / corner
-    corner_environment(corner, folder)
+    os.environ.update(corner_environment(corner, folder, extracted=True))
 
     rows = []
     for label, length, step in RUNS:

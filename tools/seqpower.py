@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # seqpower.py  Routed sequencer waking through its header, against the RTL
 # ------------------------------------------------------------------------------
+import os
 import shutil
 import subprocess
 import sys
@@ -17,7 +18,8 @@ sys.path.insert(0, str(ROOT / "tools"))
 import pd                                                              # noqa: E402
 from bucina import ngspice, wake                                       # noqa: E402
 from build import RTL, compile_design                                  # noqa: E402
-from pdstep import corner_environment, processor_seconds               # noqa: E402
+from blocks import corner_environment                                  # noqa: E402
+from pdstep import processor_seconds                                   # noqa: E402
 
 CYCLES       = 24
 TRIM         = 5              # READY two cycles before the run ends
@@ -182,7 +184,7 @@ def plot(table, ens_time, samples, cells, rtl, path):
 def main():
     corner = sys.argv[1] if len(sys.argv) > 1 else "slow"
     folder = ROOT / "build" / "seqpower" / corner
-    corner_environment(corner, folder)
+    os.environ.update(corner_environment(corner, folder, extracted=True))
     vdd_dig = ngspice.corner_value("vdd_dig", 1.2)
     level = vdd_dig / 2
 
