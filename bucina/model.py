@@ -2,7 +2,6 @@
 # model.py  Verilog-A model: block extraction, decks and figures
 # ------------------------------------------------------------------------------
 import math
-import re
 import shutil
 import subprocess
 from dataclasses import dataclass, field
@@ -37,50 +36,25 @@ BUFFER_DRIVES    = (0.01, 0.1, 0.2, 0.3)      # peak volts at P, the first as th
 BUFFER_STEP      = "1p"
 BUFFER_STOP      = 30e-9                      # three time constants of the input coupling
 BUFFER_CYCLES    = 50                         # measured at the end of the run
-SUFFIXES         = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
-                    "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
 # ------------------------------------------------------------------------------
 # Top level values
 # ------------------------------------------------------------------------------
-def spice_number(text):
-    """A SPICE number with its scale suffix (3.76n, 20f, 1meg)."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*",
-                         str(text).strip().lower())
-    if match is None:
-        raise MeasurementError(f"'{text}' is not a SPICE number")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
-
-def _statements(text):
-    """Statements of a netlist with continuations joined and comments dropped."""
-    statements = []
-    for line in text.split("\n"):
-        line = line.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and statements:
-            statements[-1] += " " + line.lstrip()[1:]
-        else:
-            statements.append(line.strip())
-    return statements
-
-
 def top_level(text=None):
     """Coil inductances and the wire capacitance on P of the top level."""
     text = TOP_LEVEL.read_text() if text is None else text
-    statements = [statement.lower().split() for statement in _statements(text)]
+    statements = [statement.lower().split() for statement in ngspice.statements(text)]
 
     def keyword(instance, name):
         for words in statements:
             if words[0] == instance:
                 for word in words[1:]:
                     if word.startswith(f"{name}="):
-                        return spice_number(word.split("=", 1)[1])
+                        return ngspice.spice_number(word.split("=", 1)[1])
         raise MeasurementError(f"the top level has no {instance} with {name}=")
 
-    wire = [spice_number(words[3]) for words in statements
+    wire = [ngspice.spice_number(words[3]) for words in statements
             if words[0].startswith("c") and len(words) >= 4 and set(words[1:3]) == {"p", "vss"}]
     if not wire:
         raise MeasurementError("the top level has no wire load on p")

@@ -26,9 +26,48 @@ BLOCKS = {
 }
 SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.M | re.I)
 
+# A unit may follow a scale (10pF), never a bare number, where ngspice would read it as a scale
+SCALE      = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+              "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER     = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(?:(meg|[tgkmunpfa])[a-z]*)?")
+
+# Inline comments begin at a dollar after white space, so CDL names such as X1$_DFF_ stand
+INLINE     = re.compile(r"(?:^|\s)\$.*$")
+
 
 class SimulationError(RuntimeError):
     """ngspice failed, or left no usable output."""
+
+
+class NetlistError(ValueError):
+    """A netlist line or value that cannot be read."""
+
+
+# ------------------------------------------------------------------------------
+# Netlist text
+# ------------------------------------------------------------------------------
+def spice_number(text):
+    """A SPICE number with its scale suffix (3.76n, 20f, 1meg, 10pF)."""
+    match = NUMBER.fullmatch(str(text).strip().lower())
+    if match is None:
+        raise NetlistError(f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def statements(text):
+    """Statements of a netlist with continuations joined and comments dropped."""
+    joined = []
+    for raw in text.splitlines():
+        line = INLINE.sub("", raw).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise NetlistError("a continuation line opens the netlist")
+            joined[-1] += " " + line[1:].lstrip()
+        else:
+            joined.append(line)
+    return joined
 
 
 # ------------------------------------------------------------------------------

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from bucina import ngspice, trim
+from bucina.ngspice import NetlistError
 
 CLOCK_PERIOD  = 1 / 64e6
 CLOCK_DELAY   = 5e-9
@@ -80,10 +81,6 @@ def windows(kicks, stop):
 # ------------------------------------------------------------------------------
 # Gate netlist of the routed sequencer
 # ------------------------------------------------------------------------------
-class NetlistError(ValueError):
-    """A CDL netlist that cannot be turned into an ngspice subcircuit."""
-
-
 @dataclass
 class GateNetlist:
     """The routed sequencer as an ngspice subcircuit, with its pins in order."""
@@ -103,17 +100,7 @@ def cdl_subcircuit(text, name="bucina_seq"):
     Pins keep their bus form (QTRIM[4]). Every net is renamed to letters,
     digits and underscores, and a rename that merges two nets is an error.
     """
-    lines = []
-    for raw in text.splitlines():
-        line = "" if raw.lstrip().startswith("*") else raw.rstrip()
-        if not line.strip():
-            continue
-        if line.lstrip().startswith("+"):
-            if not lines:
-                raise NetlistError("a continuation line opens the netlist")
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
+    lines = ngspice.statements(text)
 
     # the subcircuit's own lines
     start = [k for k, line in enumerate(lines)

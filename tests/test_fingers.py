@@ -18,7 +18,7 @@ def instances(text):
 
 
 def parameters(words):
-    return {key: fingers.value(text) for key, text in (word.split("=") for word in words[6:])}
+    return {key: ngspice.spice_number(text) for key, text in (word.split("=") for word in words[6:])}
 
 
 def test_switch_fingers_become_one_device_with_their_junctions():

@@ -33,7 +33,7 @@ def test_top_level_without_a_coil_fails():
 @pytest.mark.parametrize("text, value", [("3.76n", 3.76e-9), ("20f", 20e-15), ("1meg", 1e6),
                                          ("2k", 2e3), ("1.5e-3", 1.5e-3), ("10pF", 10e-12)])
 def test_spice_numbers(text, value):
-    assert model.spice_number(text) == pytest.approx(value)
+    assert ngspice.spice_number(text) == pytest.approx(value)
 
 
 # ------------------------------------------------------------------------------

@@ -1,26 +1,15 @@
 # ------------------------------------------------------------------------------
 # fingers.py  Merges parallel MOS fingers of an extracted netlist
 # ------------------------------------------------------------------------------
-import re
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bucina.ngspice import NetlistError, spice_number  # noqa: E402
+
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-         "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?$", re.I)
-
-
-class NetlistError(ValueError):
-    """A line that this merge cannot read."""
-
-
-def value(text):
-    """A SPICE number with its scale suffix, as a float."""
-    found = NUMBER.match(text.strip())
-    if not found:
-        raise NetlistError(f"not a number: {text}")
-    return float(found.group(1)) * SCALE.get((found.group(2) or "").lower(), 1.0)
 
 
 def parse_device(line):
@@ -34,7 +23,7 @@ def parse_device(line):
             raise NetlistError(f"positional word {word} in {line}")
         key, text = word.split("=", 1)
         parameters[key.lower()] = text
-    if "m" in parameters and value(parameters["m"]) != 1:
+    if "m" in parameters and spice_number(parameters["m"]) != 1:
         raise NetlistError(f"device with m other than 1: {line}")
     return words[0], words[1], words[2], words[3], words[4], words[5], parameters
 
@@ -62,7 +51,7 @@ def merge(text):
         name, drain, gate, source, bulk, model, parameters = device
 
         # fingers merge only within their own subcircuit
-        key = (subcircuit, model, value(parameters["w"]), value(parameters["l"]), parameters.get("ng", "1"),
+        key = (subcircuit, model, spice_number(parameters["w"]), spice_number(parameters["l"]), parameters.get("ng", "1"),
                gate, bulk, tuple(sorted((drain, source))), parameters.get("pre_layout", "1"))
         if key not in groups:
             groups[key] = {"name": name, "drain": drain, "count": 0, "area": {}, "perimeter": {}}
@@ -72,8 +61,8 @@ def merge(text):
 
         # junctions belong to nodes, since a finger may be turned either way
         for node, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
-            group["area"][node] = group["area"].get(node, 0.0) + value(parameters.get(area, "0"))
-            group["perimeter"][node] = group["perimeter"].get(node, 0.0) + value(parameters.get(perimeter, "0"))
+            group["area"][node] = group["area"].get(node, 0.0) + spice_number(parameters.get(area, "0"))
+            group["perimeter"][node] = group["perimeter"].get(node, 0.0) + spice_number(parameters.get(perimeter, "0"))
 
     lines = []
     for entry in kept:
