@@ -17,12 +17,24 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) ab
                    r"Timestep too small|no such command|Unable to open input file", re.M)
 
 
-# Blocks under the top level, each with the files of its schematic
+# Blocks under each top level, each with the files of its schematic
+CORE = ("core", "resonator", "qdac", "bank")
 BLOCKS = {
-    "lna":    ("lna",),
-    "core":   ("core", "resonator", "qdac", "bank"),
-    "buffer": ("buffer",),
-    "bias":   ("bias",),
+    "bucina": {
+        "lna":        ("lna",),
+        "core":       CORE,
+        "buffer":     ("buffer",),
+        "bias":       ("bias",),
+    },
+    "bucina_dual": {
+        "lna":        ("lna",),
+        "core":       CORE,
+        "lnawide":    ("lnawide",),
+        "modeswitch": ("modeswitch",),
+        "bufferdual": ("bufferdual",),
+        "biasdual":   ("biasdual",),
+        "modecap":    ("modecap",),
+    },
 }
 SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.M | re.I)
 
@@ -95,13 +107,13 @@ def header_text():
     return Path(path).read_text() if path else typical_header()
 
 
-def netlist_text():
+def netlist_text(top="bucina"):
     """The blocks that signoff chose (schematic or extracted), and the schematics of the rest."""
     path = os.environ.get("SIGNOFF_NETLIST")
     given = Path(path).read_text() if path else ""
     defined = {name.lower() for name in SUBCIRCUIT.findall(given)}
     parts = [given]
-    for block, files in BLOCKS.items():
+    for block, files in BLOCKS[top].items():
         if block not in defined:
             parts += [(ROOT / "cells" / f"{name}.spice").read_text() for name in files]
     return "\n".join(parts)
@@ -159,12 +171,12 @@ def run(deck, folder, name="run", timeout=1800):
     return done.stdout
 
 
-def deck(body, title="bucina bench", cells=True, extra_includes=()):
-    """A deck with the corner header, the leaf cells, the upper levels and the passives."""
+def deck(body, title="bucina bench", cells=True, extra_includes=(), top="bucina"):
+    """A deck with the corner header, the leaf cells, the top level and the passives."""
     parts = [f"* {title}", header_text()]
     if cells:
-        parts.append(netlist_text())
-        parts.append(f".include {ROOT / 'cells' / 'bucina.spice'}")
+        parts.append(netlist_text(top))
+        parts.append(f".include {ROOT / 'cells' / f'{top}.spice'}")
         parts.append(f".include {ROOT / 'models' / 'passives.spice'}")
     parts += [f".include {path}" for path in extra_includes]
     parts += [body, ".end", ""]
