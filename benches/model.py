@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bucina import model, ngspice, trim                                # noqa: E402
+from bucina import extraction, model, model_runs, ngspice, trim        # noqa: E402
 from bucina.wake import CONTROL_CODES, CONTROL_LEVEL                   # noqa: E402
 from bucina.model import Channel                                       # noqa: E402
 
@@ -16,12 +16,12 @@ from bucina.model import Channel                                       # noqa: E
 # ------------------------------------------------------------------------------
 def parameters(folder, temp, vdd, qcode):
     """Model parameters of this corner from the LNA, buffer and core benches."""
-    coils = model.top_level()
-    front = model.extract_front_end(folder, coils, temp, vdd)
-    core, notes, _, _ = model.extract_core(folder, temp, vdd, qcode)
-    swing, compression = model.buffer_limit(folder, temp, front["av"])
+    coils = extraction.top_level()
+    front = extraction.extract_front_end(folder, coils, temp, vdd)
+    core, notes, _, _ = extraction.extract_core(folder, temp, vdd, qcode)
+    swing, compression = extraction.buffer_limit(folder, temp, front["av"])
     notes.update({f"buffer_compression_{drive * 1e3:.0f}mv_db": value
-                  for drive, value in zip(model.BUFFER_DRIVES[1:], compression)})
+                  for drive, value in zip(extraction.BUFFER_DRIVES[1:], compression)})
     found = {"lg": coils["lg"], "ls": coils["ls"], "l1": coils["l1"], "l2": coils["l1"] / 4,
              **front, "swing": swing, **core}
     return found, notes
@@ -43,7 +43,7 @@ def main():
     temp = ngspice.corner_value("temp", 27.0)
     vdd = ngspice.corner_value("vdd", 1.2)
     vdd_dig = ngspice.corner_value("vdd_dig", vdd)
-    osdi = model.compile_model(folder)
+    osdi = model_runs.compile_model(folder)
 
     # transistors trimmed at this corner
     bench = trim.AcBench(folder, "model_ac")
@@ -54,8 +54,8 @@ def main():
     # model parameters and the model at the same codes
     found, notes = parameters(folder, temp, vdd, middle.qcode)
     print_parameters(found, notes)
-    card = model.model_card(found)
-    points = model.model_points(folder, osdi, card, [(s.bank, s.qcode) for s in settings], temp, vdd)
+    card = model_runs.model_card(found)
+    points = model_runs.model_points(folder, osdi, card, [(s.bank, s.qcode) for s in settings], temp, vdd)
 
     print("channel   bank  qcode  onset  transistors: centre_MHz  Q      gain_dB   model: centre_MHz  Q      gain_dB")
     gain_errors, centre_errors, q_errors = [], [], []
@@ -72,9 +72,9 @@ def main():
     index = settings.index(middle)
     centre, _, gain = points[index]
     where = (middle.bank, middle.qcode)
-    p1db, levels, gains = model.compression(folder, osdi, card, temp, vdd, where, centre, gain)
+    p1db, levels, gains = model_runs.compression(folder, osdi, card, temp, vdd, where, centre, gain)
     print("compression (dBm, dB): " + " ".join(f"{level:.0f}:{value:.2f}" for level, value in zip(levels, gains)))
-    found_intercept = model.intercept(folder, osdi, card, temp, vdd, where, centre, p1db)
+    found_intercept = model_runs.intercept(folder, osdi, card, temp, vdd, where, centre, p1db)
     print(f"two tones at {found_intercept['lower'] / 1e6:.0f} and {found_intercept['upper'] / 1e6:.0f} MHz, "
           f"levels {found_intercept['levels'][0]:.1f} and {found_intercept['levels'][1]:.1f} dBm, "
           f"IM3 {found_intercept['im3_dbc'][0]:.1f} and {found_intercept['im3_dbc'][1]:.1f} dBc, "

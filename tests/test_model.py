@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from bucina import measure, model, ngspice
+from bucina import extraction, measure, model, model_runs, ngspice, tones
 from bucina.measure import MeasurementError
 from conftest import CASES
 
@@ -17,7 +17,7 @@ CENTRE = 5.25e9
 # Top level
 # ------------------------------------------------------------------------------
 def test_top_level_values_are_read():
-    values = model.top_level()
+    values = extraction.top_level()
     assert values["lg"] == pytest.approx(3.76e-9)
     assert values["ls"] == pytest.approx(2.04e-9)
     assert values["l1"] == pytest.approx(2e-9)
@@ -25,9 +25,9 @@ def test_top_level_values_are_read():
 
 
 def test_top_level_without_a_coil_fails():
-    text = model.TOP_LEVEL.read_text().replace("xsourcecoil", "xsourceresistor")
+    text = extraction.TOP_LEVEL.read_text().replace("xsourcecoil", "xsourceresistor")
     with pytest.raises(MeasurementError, match="xsourcecoil"):
-        model.top_level(text)
+        extraction.top_level(text)
 
 
 @pytest.mark.parametrize("text, value", [("3.76n", 3.76e-9), ("20f", 20e-15), ("1meg", 1e6),
@@ -42,7 +42,7 @@ def test_spice_numbers(text, value):
 def test_series_rc_recovers_its_values():
     frequency = np.linspace(5.1e9, 5.4e9, 7)
     impedance = 43.0 + 1 / (1j * 2 * np.pi * frequency * 160e-15)
-    resistance, capacitance = model.series_rc(frequency, impedance)
+    resistance, capacitance = extraction.series_rc(frequency, impedance)
     assert resistance == pytest.approx(43.0)
     assert capacitance == pytest.approx(160e-15)
 
@@ -51,7 +51,7 @@ def test_node_admittance_recovers_its_values():
     frequency = np.linspace(5.1e9, 5.4e9, 7)
     omega = 2 * np.pi * frequency
     admittance = 180e-6 + 1j * omega * 105e-15 / (1 + 1j * omega * 105e-15 * 20.0)
-    found = model.node_admittance(frequency, admittance)
+    found = extraction.node_admittance(frequency, admittance)
     assert found["gp"] == pytest.approx(180e-6, rel=0.01)
     assert found["cp"] == pytest.approx(105e-15, rel=0.01)
     assert found["rp"] == pytest.approx(20.0, rel=0.05)
@@ -61,7 +61,7 @@ def test_node_admittance_recovers_its_values():
 def test_series_branch_of_a_bank_bit():
     omega = 2 * math.pi * CENTRE
     admittance = 1 / (14.0 + 1 / (1j * omega * 142e-15))
-    resistance, capacitance = model.series_branch(admittance)
+    resistance, capacitance = extraction.series_branch(admittance)
     assert resistance == pytest.approx(14.0)
     assert capacitance == pytest.approx(142e-15)
 
@@ -69,7 +69,7 @@ def test_series_branch_of_a_bank_bit():
 def test_root_fit_of_a_pair_against_tail_current():
     current = np.linspace(1.2e-3, 5.6e-3, 32)
     conductance = 0.041 * np.sqrt(current) + 1.98 * current - 10.5 * current ** 1.5
-    coefficients, misfit = model.root_fit(current, conductance)
+    coefficients, misfit = extraction.root_fit(current, conductance)
     assert coefficients == pytest.approx((0.041, 1.98, -10.5), rel=1e-6)
     assert misfit < 1e-9
 
@@ -81,7 +81,7 @@ def pair_curve(conductance, limit, cubic):
 
 def test_pair_fit_of_a_pure_tanh_leaves_no_cubic():
     voltage, current = pair_curve(6e-3, 1.7e-3, 0.0)
-    found = model.pair_fit(voltage, current)
+    found = extraction.pair_fit(voltage, current)
     assert found["g"] == pytest.approx(6e-3, rel=1e-4)
     assert found["a"] == pytest.approx(1.7e-3, rel=1e-4)
     assert abs(found["g3"]) < 1e-3 * (6e-3) ** 3 / (3 * 1.7e-3 ** 2)
@@ -89,7 +89,7 @@ def test_pair_fit_of_a_pure_tanh_leaves_no_cubic():
 
 def test_pair_fit_finds_only_the_residual_cubic():
     voltage, current = pair_curve(6e-3, 1.7e-3, 2.5e-3)
-    found = model.pair_fit(voltage, current)
+    found = extraction.pair_fit(voltage, current)
     assert found["a"] == pytest.approx(1.7e-3, rel=1e-3)
     assert found["g3"] == pytest.approx(2.5e-3, rel=1e-2)
 
@@ -97,19 +97,19 @@ def test_pair_fit_finds_only_the_residual_cubic():
 def test_pair_that_adds_current_is_not_a_negative_conductance():
     voltage, current = pair_curve(6e-3, 1.7e-3, 0.0)
     with pytest.raises(MeasurementError, match="negative conductance"):
-        model.pair_fit(voltage, -current)
+        extraction.pair_fit(voltage, -current)
 
 
 def test_pair_sweep_too_short_for_the_fit_fails():
     voltage, current = pair_curve(6e-3, 1.7e-3, 0.0)
     inside = np.abs(voltage) <= 0.2
     with pytest.raises(MeasurementError, match="does not cover"):
-        model.pair_fit(voltage[inside], current[inside])
+        extraction.pair_fit(voltage[inside], current[inside])
 
 
 def test_clip_compression_follows_the_tanh_series():
     drives = np.array([1e-3, 0.05])
-    found = model.clip_compression(drives, 1.0, 1.0)
+    found = extraction.clip_compression(drives, 1.0, 1.0)
     assert found[0] == pytest.approx(1.0, abs=1e-6)
     assert found[1] == pytest.approx(1 - 0.05 ** 2 / 4, rel=1e-5)
 
@@ -117,7 +117,7 @@ def test_clip_compression_follows_the_tanh_series():
 def test_lag_time_of_a_first_order_step():
     time = np.linspace(0, 3e-9, 3001)
     current = np.where(time < 0.5e-9, 1e-3, 3e-3 - 2e-3 * np.exp(-(time - 0.5e-9) / 100e-12))
-    assert model.lag_time(time, current, 0.5e-9) == pytest.approx(100e-12, rel=0.01)
+    assert extraction.lag_time(time, current, 0.5e-9) == pytest.approx(100e-12, rel=0.01)
 
 
 # ------------------------------------------------------------------------------
@@ -129,7 +129,7 @@ def test_tone_amplitudes_on_an_uneven_grid():
     time = np.concatenate([[0.0], np.cumsum(steps)])
     time = np.append(time[time < 300e-9], 300e-9)
     voltage = 0.1 * np.sin(2 * np.pi * 5.244e9 * time) + 0.001 * np.sin(2 * np.pi * 5.240e9 * time)
-    found = model.tone_amplitudes(time, voltage, [5.244e9, 5.240e9, 5.248e9], 50e-9, 300e-9)
+    found = tones.tone_amplitudes(time, voltage, [5.244e9, 5.240e9, 5.248e9], 50e-9, 300e-9)
     assert found[0] == pytest.approx(0.1, rel=1e-3)
     assert found[1] == pytest.approx(0.001, rel=0.02)
     assert found[2] < 1e-5
@@ -139,7 +139,7 @@ def test_tone_off_the_window_grid_fails():
     time = np.linspace(0, 300e-9, 200001)
     voltage = np.sin(2 * np.pi * 5.25e9 * time)
     with pytest.raises(MeasurementError, match="whole number"):
-        model.tone_amplitudes(time, voltage, [5.2501e9], 50e-9, 300e-9)
+        tones.tone_amplitudes(time, voltage, [5.2501e9], 50e-9, 300e-9)
 
 
 def test_intercept_of_slope_one_and_slope_three_lines():
@@ -160,17 +160,17 @@ def test_intercept_needs_two_levels():
 def test_compression_point_between_levels():
     levels = np.arange(-40.0, -19.0, 2.0)
     gains = 20.0 - np.maximum(0.0, levels + 30.0) * 0.25
-    assert model.compression_point(levels, gains) == pytest.approx(-26.0)
+    assert tones.compression_point(levels, gains) == pytest.approx(-26.0)
 
 
 def test_compression_point_outside_the_sweep_fails():
     levels = np.arange(-40.0, -19.0, 2.0)
     with pytest.raises(MeasurementError, match="falls only"):
-        model.compression_point(levels, np.full(levels.size, 20.0))
+        tones.compression_point(levels, np.full(levels.size, 20.0))
 
 
 def test_two_tone_grid_holds_whole_beats():
-    lower, upper, beat = model.two_tone_grid(5.2431e9)
+    lower, upper, beat = tones.two_tone_grid(5.2431e9)
     assert upper - lower == pytest.approx(4e6)
     assert (lower * beat) == pytest.approx(round(lower * beat))
     assert abs((lower + upper) / 2 - 5.2431e9) <= 2e6
@@ -250,7 +250,7 @@ def test_judge_counts_a_ringing_window():
 # ------------------------------------------------------------------------------
 @pytest.fixture(scope="module")
 def osdi(tmp_path_factory):
-    return model.compile_model(tmp_path_factory.mktemp("osdi"))
+    return model_runs.compile_model(tmp_path_factory.mktemp("osdi"))
 
 
 def test_input_is_the_coils_in_series_with_cgs_and_its_real_part(osdi, tmp_path):
