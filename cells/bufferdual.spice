@@ -1,0 +1,26 @@
+* ------------------------------------------------------------------------------
+* bufferdual.spice  Two-input common-source buffer with a peaked load
+* ------------------------------------------------------------------------------
+.subckt bufferdual inn inw out vbb vbbw vdd vss
+
+* narrowband input, from P
+xcinn     inn    gaten  cap_cmim  w=18u   l=18u                $ 0.49 pF, 10 ns with the gate resistor
+xrgaten   vbb    gaten  vss       rppd    w=0.5u  l=38u        $ 20 kohm, 10 ns with the coupling
+xmn       out    gaten  vss  vss  sg13_lv_nmos  w=30u  l=0.13u  ng=30  $ gm/ID 6.8, 66 uA/um, as the buffer of the filter
+
+* wideband input, from WD
+xcinw     inw    gatew  cap_cmim  w=18u   l=18u                $ 0.49 pF, 2 % of the gate's reactance at 3.1 GHz
+xrgatew   vbbw   gatew  vss       rppd    w=0.5u  l=38u        $ 20 kohm, 10 ns with the coupling
+xmw       out    gatew  vss  vss  sg13_lv_nmos  w=30u  l=0.13u  ng=30  $ gm/ID 6.8, 66 uA/um, 2 mA
+
+* shared load
+xrload    vdd    load   vss       rppd    w=4u    l=2.6u       $ 188 ohm, 0.37 V drop at 2 mA
+xpeaking  load   out    coil      l=2n                         $ shunt peaking against 175 fF at OUT
+
+* estimated wire load
+cwire_inn   inn    vss  10f
+cwire_inw   inw    vss  10f
+cwire_gaten gaten  vss  5f
+cwire_gatew gatew  vss  5f
+cwire_out   out    vss  15f
+.ends bufferdual
