@@ -59,7 +59,7 @@ xmpbufwa  bufwleg vbp    vdd     vdd  sg13_lv_pmos  w=24u   l=0.5u  ng=8  $ with
 xmpbufwb  bufwleg vbp    vdd     vdd  sg13_lv_pmos  w=24u   l=0.5u  ng=8
 xspbufw   vbbw    wbselb bufwleg vdd  sg13_lv_pmos  w=4u    l=0.13u       $ leg switch
 xmwide    vbw     vbw    vss     vss  sg13_lv_nmos  w=3u    l=0.13u ng=1  $ gm/ID 7.9, 47 uA/um, 1/32 of the wideband LNA device
-xmbufw    vbbw    vbbw   vss     vss  sg13_lv_nmos  w=1.5u  l=0.13u ng=1  $ 1/20 of the buffer's wideband device
+xmbufw    vbbw    vbbw   vss     vss  sg13_lv_nmos  w=1.5u  l=0.13u ng=1  $ 1/27 of the buffer's wideband device
 
 * ------------------------------------------------------------------------------
 * Clamps of the idle lines

@@ -11,11 +11,11 @@ xmn       out    gaten  vss  vss  sg13_lv_nmos  w=30u  l=0.13u  ng=30  $ gm/ID 6
 * wideband input, from WD
 xcinw     inw    gatew  cap_cmim  w=18u   l=18u                $ 0.49 pF, 2 % of the gate's reactance at 3.1 GHz
 xrgatew   vbbw   gatew  vss       rppd    w=0.5u  l=38u        $ 20 kohm, 10 ns with the coupling
-xmw       out    gatew  vss  vss  sg13_lv_nmos  w=30u  l=0.13u  ng=30  $ gm/ID 6.8, 66 uA/um, 2 mA
+xmw       out    gatew  vss  vss  sg13_lv_nmos  w=40u  l=0.13u  ng=40  $ gm/ID 6.8, 66 uA/um, 2.7 mA for 8 dB at slow_hot
 
 * shared load
-xrload    vdd    load   vss       rppd    w=4u    l=2.6u       $ 188 ohm, 0.37 V drop at 2 mA
-xpeaking  load   out    coil      l=2n                         $ shunt peaking against 175 fF at OUT
+xrload    vdd    load   vss       rppd    w=4u    l=1.6u       $ 120 ohm, 0.32 V drop at 2.7 mA
+xpeaking  load   out    coil      l=2.5n                       $ shunt peaking against 190 fF at OUT
 
 * estimated wire load
 cwire_inn   inn    vss  10f
