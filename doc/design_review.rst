@@ -228,6 +228,51 @@ requirements, the plan and the built netlists. Its findings are the G rows below
      - FILL_CELLS of ``sg13g2_fill_1`` and ``sg13g2_fill_2`` only, USE_FILL = 1, and the kit's
        whole deck with density on the routed GDS.
      - Row ``flow_drc``.
+   * - J1
+     - With the rejection taken against the gains at 4.8 and 5.8 GHz, the notch's skirt sets
+       the reference, and a notch half a bank step off ft leaves about 24 dB for any device and
+       winding. The fallback to the highest code below onset would then give code 31 and a
+       margin of 1.
+     - serious
+     - Passbands of 3.1 to 4.6 and 6.0 to 10.6 GHz, clear of the skirts. The rejection is taken
+       against the lowest passband gain over ft ± 10 MHz, with the depth at the notch's own
+       centre printed, and the WB setting takes the Q code of highest rejection.
+     - Rows ``wide_rejection`` and ``wide_margin``.
+   * - J2
+     - Scaling VBN up in WB mode so that the pair cancels the W load as well puts code 0 past
+       NB onset. The notch is then shallow, one Q step is wider than the window that 30 dB
+       needs, a MODE change at QCODE 0 rings while the WB bias settles, and WB power reaches
+       19 mW.
+     - serious
+     - VBN is the same in both modes (``biasdual`` makes it from the same reference and diode
+       in both), so the notch code sits inside the tail DAC's range and only the fixed leg
+       flows at QCODE 0.
+     - Rows ``wide_rejection``, ``wide_power`` and ``mode_change``.
+   * - J3
+     - A sequencer that follows QTRIM whatever the mode ramps back toward the NB word after a
+       change to NB mode, or ramps NB past onset when QTRIM is written first, and the tank
+       rings.
+     - serious
+     - One trim word for each mode, QTRIM for NB and QTRIMW for WB. The sequencer ramps only
+       toward the word of the MODE that it drives and changes MODE only at QCODE 0.
+     - The sequencer's Icarus bench in both write orders, the planted fault
+       ``sequencer_mode_one_word``, and row ``mode_change`` with both write orders and a
+       1 µs gap.
+   * - J4
+     - The variant's four benches did not fit the CI budget as first written, and a whole run
+       would take 105 to 115 min on 2 cores.
+     - moderate
+     - ``dualpd`` runs at fast alone, each bench of the variant has its own budget, 180
+       CPU-minutes in all, and the variant's fault is aimed at a short bench.
+     - The processor time that ``.ci/run`` prints on 8 and on 2 cores.
+   * - J5
+     - The W loop reflects a partly capacitive load into the secondary, which could put the
+       notch 5 to 7 % above the NB centre at the same bank code, so that 5170 MHz is out of
+       reach at the slow corners.
+     - moderate
+     - ``modecap``, a switched MIM pair across the tank outside the core, on in WB mode, sized
+       so that the notch spans 4.9 to 5.6 GHz.
+     - Rows ``span_wide_low``, ``span_wide_high`` and ``wide_notch``.
 
 2. Noted, not changed
 =====================
