@@ -9,16 +9,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bucina import ngspice, trim                                       # noqa: E402
 
 
+def report(settings):
+    """Onset less the code each setting is judged at, and the lowest of them."""
+    print("channel   bank  qcode  onset  q40  margin")
+    for setting in settings:
+        q40 = "-" if setting.q40 is None else setting.q40
+        print(f"{setting.target_mhz:<9d} {setting.bank:<5d} {setting.qcode:<6d} {setting.onset:<6d} "
+              f"{q40:<4} {setting.margin}")
+    print(f"margin_min_codes = {min(s.margin for s in settings)}")
+
+
 def main():
     folder = ngspice.work_folder("margin")
     bench = trim.AcBench(folder, "margin")
-    settings = bench.channels()
-
-    print("channel   bank  onset  q40  margin")
-    for setting in settings:
-        print(f"{setting.target_mhz:<9d} {setting.bank:<5d} {setting.onset:<6d} {setting.q40:<4d} "
-              f"{setting.onset - setting.q40}")
-    print(f"margin_min_codes = {min(s.onset - s.q40 for s in settings)}")
+    report(bench.channels())
 
 
 if __name__ == "__main__":

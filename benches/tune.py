@@ -16,22 +16,39 @@ IDLE_STOP  = "250n"
 IDLE_FROM  = 200e-9
 
 
+def noise_figures(bench, setting, start, stop, points):
+    """Noise figure at each point of a linear sweep, at the setting's codes."""
+    bench._set(setting.bank, setting.qcode, trim.EMF, 0)
+    found = bench.session.analyse(f"ac lin {points} {start} {stop}", ("v(mixin)",))
+    transfer = np.abs(found["v(mixin)"]) / trim.EMF
+    bench.session.command(f"noise v(mixin) vsource lin {points} {start} {stop}")
+
+    # A sweep of more than one point leaves its integrated noise as the current plot.
+    if points > 1:
+        bench.session.command("setplot previous")
+    density = bench.session.vector("onoise_spectrum").real ** 2
+    bench.session.command("destroy all")
+    if len(density) != len(transfer):
+        raise ngspice.SimulationError(f"noise gave {len(density)} points for {len(transfer)} of transfer")
+    return [measure.noise_figure_db(noise, gain) for noise, gain in zip(density, transfer)]
+
+
 def noise_figure(bench, setting):
     centre = setting.point.centre
+    return noise_figures(bench, setting, centre, centre, 1)[0]
+
+
+def pad_voltage(bench, setting, sweeps):
+    """V(pad) over .ac sweeps such as 'lin 201 5.15e9 5.35e9', merged in frequency order."""
     bench._set(setting.bank, setting.qcode, trim.EMF, 0)
-    found = bench.session.analyse(f"ac lin 1 {centre} {centre}", ("v(mixin)",))
-    transfer = abs(found["v(mixin)"][0]) / trim.EMF
-    found = bench.session.analyse(f"noise v(mixin) vsource lin 1 {centre} {centre}", ("onoise_spectrum",))
-    density = found["onoise_spectrum"].real[0] ** 2
-    return measure.noise_figure_db(density, transfer)
+    found = [bench.session.analyse(f"ac {sweep}", ("frequency", "v(pad)")) for sweep in sweeps]
+    return trim.merge_sweeps(*[(run["frequency"].real, run["v(pad)"]) for run in found])
 
 
 def return_loss(bench, setting):
-    bench._set(setting.bank, setting.qcode, trim.EMF, 0)
     start, stop, points = BAND
-    found = bench.session.analyse(f"ac lin {points} {start} {stop}", ("frequency", "v(pad)"))
-    frequency = found["frequency"].real
-    gamma = 2 * found["v(pad)"] / trim.EMF - 1
+    frequency, voltage = pad_voltage(bench, setting, [f"lin {points} {start} {stop}"])
+    gamma = 2 * voltage / trim.EMF - 1
     return measure.return_loss_min_db(frequency, gamma, start, stop)
 
 
@@ -47,9 +64,8 @@ def idle_power(bench, setting):
     return bench.vdd * mean * 1e3
 
 
-def main():
-    folder = ngspice.work_folder("tune")
-    bench = trim.AcBench(folder, "tune")
+def report(bench):
+    """Channel settings with centre, Q, gain, noise, match and power, printed as figures."""
     settings = bench.channels()
 
     for setting in settings:
@@ -74,6 +90,13 @@ def main():
 
     middle = next(s for s in settings if s.target_mhz == 5250)
     print(f"power_mw = {idle_power(bench, middle):.3f}")
+    return settings
+
+
+def main():
+    folder = ngspice.work_folder("tune")
+    bench = trim.AcBench(folder, "tune")
+    settings = report(bench)
 
     if "--plot" in sys.argv:
         from bucina import plots

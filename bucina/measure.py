@@ -191,6 +191,112 @@ def peak_span(frequency, magnitude, low=4.6e9, high=6.0e9):
 
 
 # ------------------------------------------------------------------------------
+# Notch and rejection
+# ------------------------------------------------------------------------------
+def notch_centre(frequency, magnitude, low=4.8e9, high=5.8e9):
+    """Centre and |V| of the lowest point of the response in the window, interpolated.
+
+    The lowest sample and its neighbours must be 1 MHz apart or less. A
+    parabola through their squared magnitudes gives the minimum, since
+    |V|^2 is quadratic in frequency near a notch.
+    """
+    f, v = _response(frequency, magnitude, low, high)
+    bottom = int(np.argmin(v))
+    if bottom == 0 or bottom == len(v) - 1:
+        raise MeasurementError(f"notch at {f[bottom]:g} Hz lies on the window edge")
+    x = f[bottom - 1:bottom + 2] - f[bottom]
+    if np.max(np.abs(x)) > FINEST_GRID_HZ * (1 + 1e-6):
+        raise MeasurementError(f"grid step round the notch at {f[bottom]:g} Hz is coarser than 1 MHz")
+    a, b, c = np.polyfit(x, v[bottom - 1:bottom + 2] ** 2, 2)
+    if a <= 0:
+        raise MeasurementError(f"no rounded notch at {f[bottom]:g} Hz")
+    power = c - b * b / (4 * a)
+    if power <= 0:
+        raise MeasurementError(f"the notch at {f[bottom]:g} Hz is narrower than the grid")
+    return float(f[bottom] - b / (2 * a)), float(math.sqrt(power))
+
+
+def finely_sampled(frequency, low, high, step=FINEST_GRID_HZ):
+    """True where samples at most step apart run from low or below to high or above."""
+    frequency = _vector("frequency", frequency)
+    _increasing("frequency", frequency)
+    first = int(np.searchsorted(frequency, low, "right")) - 1
+    last = int(np.searchsorted(frequency, high, "left"))
+    if first < 0 or last >= len(frequency):
+        return False
+    return bool(np.max(np.diff(frequency[first:last + 1])) <= step * (1 + 1e-6))
+
+
+def _band_values(frequency, values, low, high):
+    """Samples inside low to high with both edges interpolated."""
+    frequency = _vector("frequency", frequency)
+    values = _vector("values", values)
+    _same_length(frequency=frequency, values=values)
+    _increasing("frequency", frequency)
+    low, high = _window(low, high)
+    _covers(frequency, low, high)
+    inside = values[(frequency >= low) & (frequency <= high)]
+    return np.concatenate([inside, np.interp([low, high], frequency, values)])
+
+
+def lowest_in_bands(frequency, magnitude, bands):
+    """Lowest |V| over every (low, high) band, band edges interpolated."""
+    if bands is None or len(bands) == 0:
+        raise MeasurementError("no bands given")
+    lowest = math.inf
+    for band in bands:
+        try:
+            low, high = band
+        except (TypeError, ValueError) as error:
+            raise MeasurementError(f"band {band!r} is not a (low, high) pair") from error
+        values = _band_values(frequency, magnitude, low, high)
+        if np.any(values < 0):
+            raise MeasurementError("magnitude has negative values")
+        lowest = min(lowest, float(np.min(values)))
+    if lowest <= 0:
+        raise MeasurementError("magnitude is zero in a band")
+    return lowest
+
+
+def rejection_db(frequency, magnitude, low, high, bands):
+    """Lowest |V| over the bands over the highest |V| within low to high, in dB.
+
+    The window must be sampled 1 MHz apart or finer, so that the highest
+    point between samples is missed by less than a notch's curvature allows.
+    """
+    highest = _band_values(frequency, magnitude, low, high)
+    if not finely_sampled(frequency, low, high):
+        raise MeasurementError(f"grid step in {low:g} to {high:g} Hz is coarser than 1 MHz")
+    if np.any(highest < 0):
+        raise MeasurementError("magnitude has negative values")
+    peak = float(np.max(highest))
+    if peak == 0:
+        raise MeasurementError(f"magnitude is zero over {low:g} to {high:g} Hz")
+    return 20 * math.log10(lowest_in_bands(frequency, magnitude, bands) / peak)
+
+
+# ------------------------------------------------------------------------------
+# Input impedance
+# ------------------------------------------------------------------------------
+def pad_impedance(voltage, emf, source_ohms=50.0):
+    """Impedance into a node driven by emf through source_ohms, from the node's voltage."""
+    voltage = _vector("voltage", voltage, complex_ok=True, minimum=1)
+    emf = _scalar("emf", emf, complex_ok=True)
+    source_ohms = _scalar("source_ohms", source_ohms)
+    if abs(emf) == 0 or source_ohms <= 0:
+        raise MeasurementError("source emf and resistance must be non-zero")
+    if np.any(voltage == emf):
+        raise MeasurementError("the node takes the whole emf, so its impedance is unbounded")
+    return source_ohms * voltage / (emf - voltage)
+
+
+def lowest_resistance(frequency, impedance, low, high):
+    """Lowest real part of the impedance over low to high, edges interpolated."""
+    impedance = _vector("impedance", impedance, complex_ok=True)
+    return float(np.min(_band_values(frequency, impedance.real, low, high)))
+
+
+# ------------------------------------------------------------------------------
 # Gain and noise figure
 # ------------------------------------------------------------------------------
 def gain_db(magnitude_at_centre, emf):

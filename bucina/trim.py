@@ -14,8 +14,24 @@ CODES        = 32
 Q_TARGET     = 40.0
 RESPONSE     = (4.6e9, 6.0e9, 1401)       # start, stop, points: 1 MHz steps
 COARSE_STEP  = 10e6
+FINE_STEP    = 1e6
 CONDUCTANCE  = (1e9, 20e9, 200)           # start, stop, points a decade
 EMF          = 1.0
+
+# Modes of the variant
+NARROW       = 0
+WIDE         = 1
+PASSBANDS    = ((3.1e9, 4.6e9), (6.0e9, 10.6e9))
+NOTCH_WINDOW = (4.8e9, 5.8e9)
+WIDE_SWEEP   = (3.1e9, 10.6e9, 751)       # start, stop, points: 10 MHz steps
+NOTCH_SPAN   = 20e6                       # fine sweep each side of the coarse minimum
+CHANNEL_HALF = 10e6
+
+# Ports of each top level ahead of the codes
+TOP_PORTS = {
+    "bucina":      "pad rfout iref en qon",
+    "bucina_dual": "pad rfout iref en mode qon",
+}
 
 
 def reference_current(temp):
@@ -35,8 +51,10 @@ def code_sources(prefix, node, parameter, vdd_name="vdd"):
 # ------------------------------------------------------------------------------
 # Bench circuit
 # ------------------------------------------------------------------------------
-def bench_circuit(temp):
+def bench_circuit(temp, top="bucina"):
     """Sources and loads around the top level for the AC, noise and idle runs."""
+    if top not in TOP_PORTS:
+        raise ValueError(f"no bench for the top level {top}")
     lines = [
         ".param qcode=0 bankcode=16 acrf=1 actank=0",
         "vsupply   vdd     0      {vdd}",
@@ -50,13 +68,15 @@ def bench_circuit(temp):
         "vqon      qon     0      {vdd}",
         *code_sources("q", "qcode", "qcode"),
         *code_sources("b", "bank", "bankcode"),
-        "xdut pad rfout iref en qon qcode4 qcode3 qcode2 qcode1 qcode0",
-        "+ bank4 bank3 bank2 bank1 bank0 vdd 0 bucina",
+        f"xdut {TOP_PORTS[top]} qcode4 qcode3 qcode2 qcode1 qcode0",
+        f"+ bank4 bank3 bank2 bank1 bank0 vdd 0 {top}",
         "cmixer    rfout   mixin  1p",
         "cmixload  mixin   0      150f",
         "rmixload  mixin   0      2k noisy=0",
         "itank     xdut.tn xdut.tp dc 0 ac {actank}",
     ]
+    if "mode" in TOP_PORTS[top].split():
+        lines.append("vmode     mode    0      0")
     return "\n".join(lines)
 
 
@@ -65,6 +85,10 @@ def bench_circuit(temp):
 # ------------------------------------------------------------------------------
 def _grid_points(start, stop, step):
     return int(round((stop - start) / step)) + 1
+
+
+def _on_grid(value, start, step):
+    return start + round((value - start) / step) * step
 
 
 def response_peak(sweep):
@@ -76,8 +100,8 @@ def response_peak(sweep):
 
     # fine sweep on the grid of the whole range
     if span is not None:
-        low = start + round((span[0] - start) / step) * step
-        high = start + round((span[1] - start) / step) * step
+        low = _on_grid(span[0], start, step)
+        high = _on_grid(span[1], start, step)
         frequency, magnitude = sweep(low, high, _grid_points(low, high, step))
         try:
             centre, q = measure.centre_and_q(frequency, magnitude, low, high)
@@ -89,6 +113,34 @@ def response_peak(sweep):
     frequency, magnitude = sweep(start, stop, points)
     centre, q = measure.centre_and_q(frequency, magnitude, start, stop)
     return centre, q, float(np.interp(centre, frequency, magnitude))
+
+
+# ------------------------------------------------------------------------------
+# Notch in wideband mode
+# ------------------------------------------------------------------------------
+def merge_sweeps(*sweeps):
+    """One frequency-ordered response from several sweeps, a repeated frequency taken once."""
+    frequency = np.concatenate([np.asarray(found[0], dtype=float) for found in sweeps])
+    values = np.concatenate([np.asarray(found[1]) for found in sweeps])
+    _, first = np.unique(np.round(frequency), return_index=True)
+    return frequency[first], values[first]
+
+
+def notch_response(sweep):
+    """|V| over the passbands in 10 MHz steps and round the notch in 1 MHz steps."""
+    start, stop, points = WIDE_SWEEP
+    frequency, magnitude = sweep(start, stop, points)
+    low, high = NOTCH_WINDOW
+    window = (frequency >= low) & (frequency <= high)
+    if not np.any(window):
+        raise measure.MeasurementError(f"the sweep holds no point in {low:g} to {high:g} Hz")
+    lowest = float(frequency[window][np.argmin(magnitude[window])])
+
+    # fine sweep on the 1 MHz grid of the whole range
+    fine_low = _on_grid(max(low, lowest - NOTCH_SPAN), start, FINE_STEP)
+    fine_high = _on_grid(min(high, lowest + NOTCH_SPAN), start, FINE_STEP)
+    fine = sweep(fine_low, fine_high, _grid_points(fine_low, fine_high, FINE_STEP))
+    return merge_sweeps((frequency, magnitude), fine)
 
 
 @dataclass
@@ -108,6 +160,20 @@ class Point:
 
 
 @dataclass
+class Notch:
+    """One bank and Q code of the variant in wideband mode, measured at MIXIN."""
+
+    bank: int
+    qcode: int
+    frequency: np.ndarray = field(repr=False)
+    magnitude: np.ndarray = field(repr=False)
+    centre: float = math.nan
+    notch_gain_db: float = math.nan
+    gain_db: float = math.nan                 # lowest over the passbands
+    rejections: dict = field(default_factory=dict, repr=False)
+
+
+@dataclass
 class Setting:
     """The channel setting chosen for a target frequency."""
 
@@ -115,38 +181,55 @@ class Setting:
     bank: int
     qcode: int
     onset: int
-    q40: int
+    q40: int = None
     point: Point = None
     extra: dict = field(default_factory=dict)
 
+    @property
+    def margin(self):
+        """Onset less the code judged: q40 in narrowband mode, the Q code in wideband mode."""
+        return self.onset - (self.qcode if self.q40 is None else self.q40)
+
 
 class AcBench:
-    """The whole circuit in one ngspice session, its codes set by alter."""
+    """The whole circuit in one ngspice session, its codes and mode set by alter."""
 
-    def __init__(self, folder, name="ac"):
+    def __init__(self, folder, name="ac", top="bucina", mode=NARROW):
         self.folder = folder
+        self.top = top
+        self.mode = mode
         self.temp = ngspice.corner_value("temp", 27.0)
         self.vdd = ngspice.corner_value("vdd", 1.2)
-        deck = ngspice.deck(bench_circuit(self.temp), title=f"{name} bench")
+        circuit = bench_circuit(self.temp, top)
+        self.has_mode = "mode" in TOP_PORTS[top].split()
+        if mode != NARROW and not self.has_mode:
+            raise ValueError(f"{top} has no MODE port")
+        deck = ngspice.deck(circuit, title=f"{name} bench", top=top)
         (folder / f"{name}.sp").write_text(deck)
         self.session = Session(deck, folder / f"{name}.log")
         self.session.command("let supply = @vsupply[dc]")
         self.code_level = float(self.session.vector("supply")[0])
         self._onset = {}
         self._points = {}
+        self._notches = {}
+        self._best = {}
+        self._climb_from = CODES // 2
         self._codes = None
 
     def _set(self, bank, qcode, acrf, actank):
         # Set the sources by alter, not alterparam. The reset that alterparam
         # needs reparses the deck and took 60 % of a search's time.
-        if self._codes != (bank, qcode, acrf, actank):
+        state = (self.mode, bank, qcode, acrf, actank)
+        if self._codes != state:
             for prefix, word in (("q", qcode), ("b", bank)):
                 for bit in range(4, -1, -1):
                     level = self.code_level if (word >> bit) & 1 else 0.0
                     self.session.command(f"alter v{prefix}{bit} dc = {level}")
+            if self.has_mode:
+                self.session.command(f"alter vmode dc = {self.code_level * self.mode}")
             self.session.command(f"alter vsource acmag = {acrf}")
             self.session.command(f"alter itank acmag = {actank}")
-            self._codes = (bank, qcode, acrf, actank)
+            self._codes = state
 
     def transient(self, bank, qcode, command, names):
         """One transient at the codes with no AC drive, then a reset of the session.
@@ -165,7 +248,7 @@ class AcBench:
     # Tank conductance
     # ------------------------------------------------------------------------------
     def oscillates(self, bank, qcode):
-        key = (bank, qcode)
+        key = (self.mode, bank, qcode)
         if key not in self._onset:
             self._set(bank, qcode, 0, 1)
             start, stop, points = CONDUCTANCE
@@ -200,7 +283,7 @@ class AcBench:
         return found["frequency"].real, np.abs(found["v(mixin)"])
 
     def point(self, bank, qcode):
-        key = (bank, qcode)
+        key = (self.mode, bank, qcode)
         if key not in self._points:
             self._set(bank, qcode, EMF, 0)
             try:
@@ -242,21 +325,93 @@ class AcBench:
         return self.point(bank, qcode), onset, q40
 
     # ------------------------------------------------------------------------------
+    # Notch at MIXIN
+    # ------------------------------------------------------------------------------
+    def notch(self, bank, qcode):
+        key = (self.mode, bank, qcode)
+        if key not in self._notches:
+            self._set(bank, qcode, EMF, 0)
+            frequency, magnitude = notch_response(self.response)
+            centre, bottom = measure.notch_centre(frequency, magnitude, *NOTCH_WINDOW)
+            lowest = measure.lowest_in_bands(frequency, magnitude, PASSBANDS)
+            self._notches[key] = Notch(bank, qcode, frequency, magnitude, centre,
+                                       measure.gain_db(bottom, EMF), measure.gain_db(lowest, EMF))
+        return self._notches[key]
+
+    def rejection(self, notch, target):
+        """Lowest passband gain less the highest gain within target +/- 10 MHz."""
+        if target not in notch.rejections:
+            low, high = target - CHANNEL_HALF, target + CHANNEL_HALF
+            if not measure.finely_sampled(notch.frequency, low, high):
+                sweep_low = _on_grid(low - FINE_STEP / 2, WIDE_SWEEP[0], FINE_STEP)
+                sweep_high = _on_grid(high + FINE_STEP / 2, WIDE_SWEEP[0], FINE_STEP)
+                self._set(notch.bank, notch.qcode, EMF, 0)
+                window = self.response(sweep_low, sweep_high, _grid_points(sweep_low, sweep_high, FINE_STEP))
+                notch.frequency, notch.magnitude = merge_sweeps((notch.frequency, notch.magnitude), window)
+            notch.rejections[target] = measure.rejection_db(notch.frequency, notch.magnitude, low, high,
+                                                            PASSBANDS)
+        return notch.rejections[target]
+
+    def best_code(self, bank, target=None):
+        """Q code below onset of the highest rejection over target, or over the notch's own centre.
+
+        Rejection rises toward the code at which the pair just cancels the
+        tank's own loss and falls beyond it, so a climb from the last best code
+        finds it in a few points. A tie goes to the lower code.
+        """
+        key = (self.mode, bank, target)
+        if key not in self._best:
+            top = self.onset(bank) - 1
+            if top < 0:
+                raise measure.MeasurementError(f"bank {bank}: every Q code is past onset")
+
+            def score(code):
+                notch = self.notch(bank, code)
+                return self.rejection(notch, notch.centre if target is None else target)
+
+            code = min(self._climb_from, top)
+            if code > 0 and score(code - 1) >= score(code):
+                while code > 0 and score(code - 1) >= score(code):
+                    code -= 1
+            else:
+                while code < top and score(code + 1) > score(code):
+                    code += 1
+            self._best[key] = code
+            self._climb_from = code
+        return self._best[key]
+
+    def notch_setting(self, bank):
+        """The notch a bank code is used at: its best code over its own centre."""
+        return self.notch(bank, self.best_code(bank)), self.onset(bank)
+
+    # ------------------------------------------------------------------------------
     # Channel search
     # ------------------------------------------------------------------------------
+    def _centre(self, bank):
+        if self.mode == WIDE:
+            return self.notch_setting(bank)[0].centre
+        return self.setting_point(bank)[0].centre
+
     def channel(self, target_mhz):
-        """Bank code whose centre at its q40 is nearest the target, by bisection."""
+        """Bank code whose centre (the peak, or the notch in wideband mode) is nearest the target."""
         target = target_mhz * 1e6
         low, high = 0, CODES - 1
         while high - low > 1:
             middle = (low + high) // 2
-            if self.setting_point(middle)[0].centre > target:
+            if self._centre(middle) > target:
                 low = middle
             else:
                 high = middle
         candidates = sorted({max(low - 1, 0), low, high, min(high + 1, CODES - 1)})
-        errors = [(abs(self.setting_point(bank)[0].centre - target), bank) for bank in candidates]
+        errors = [(abs(self._centre(bank) - target), bank) for bank in candidates]
         bank = min(errors)[1]
+
+        if self.mode == WIDE:
+            qcode = self.best_code(bank, target)
+            notch = self.notch(bank, qcode)
+            setting = Setting(target_mhz, bank, qcode, self.onset(bank), point=notch)
+            setting.extra["rejection_db"] = self.rejection(notch, target)
+            return setting
         point, onset, q40 = self.setting_point(bank)
         return Setting(target_mhz, bank, point.qcode, onset, q40, point)
 

@@ -201,6 +201,175 @@ def test_response_peak_garbled_sweep_raises():
 
 
 # ------------------------------------------------------------------------------
+# Notch and rejection
+# ------------------------------------------------------------------------------
+R_NOTCH   = 0.5                         # series RLC shunt of tests/cases/notch_ac
+L_NOTCH   = 20e-9
+C_NOTCH   = 50e-15
+F_NOTCH   = 1 / (2 * math.pi * math.sqrt(L_NOTCH * C_NOTCH))
+DEPTH     = R_NOTCH / (50 + R_NOTCH)
+PASSBANDS = ((3.1e9, 4.6e9), (6.0e9, 10.6e9))
+
+
+def notch_transfer(frequency, resistance=R_NOTCH, capacitance=C_NOTCH):
+    """V(out)/Vemf of a 50 ohm source into a series RLC to ground."""
+    omega = 2 * math.pi * np.asarray(frequency)
+    shunt = resistance + 1j * (omega * L_NOTCH - 1 / (omega * capacitance))
+    return shunt / (50 + shunt)
+
+
+def notch_grid(capacitance=C_NOTCH):
+    """The benches' grid: 10 MHz over 3.1 to 10.6 GHz, 1 MHz over 4.8 to 5.8 GHz."""
+    frequency, magnitude = trim.merge_sweeps(
+        (np.linspace(3.1e9, 10.6e9, 751), np.abs(notch_transfer(np.linspace(3.1e9, 10.6e9, 751),
+                                                                capacitance=capacitance))),
+        (np.linspace(4.8e9, 5.8e9, 1001), np.abs(notch_transfer(np.linspace(4.8e9, 5.8e9, 1001),
+                                                                capacitance=capacitance))))
+    return frequency, magnitude
+
+
+def dense_rejection(target, capacitance=C_NOTCH):
+    """Rejection of the analytic notch on a 10 kHz grid."""
+    bands = [np.abs(notch_transfer(np.arange(low, high + 1, 1e6), capacitance=capacitance))
+             for low, high in PASSBANDS]
+    window = np.abs(notch_transfer(np.arange(target - 10e6, target + 10e6 + 1, 1e4), capacitance=capacitance))
+    return 20 * math.log10(min(np.min(band) for band in bands) / np.max(window))
+
+
+@pytest.mark.parametrize("capacitance", [C_NOTCH, 0.93 * C_NOTCH, 1.07 * C_NOTCH])
+def test_notch_centre_analytic(capacitance):
+    frequency, magnitude = notch_grid(capacitance)
+    centre, bottom = measure.notch_centre(frequency, magnitude)
+    assert centre == pytest.approx(1 / (2 * math.pi * math.sqrt(L_NOTCH * capacitance)), abs=20e3)
+    assert bottom == pytest.approx(DEPTH, rel=1e-3)
+
+
+def test_notch_centre_ngspice(simulate):
+    folder = simulate("notch_ac")
+    coarse = ngspice.read_table(folder / "notch_coarse.txt")
+    fine = ngspice.read_table(folder / "notch_fine.txt")
+    frequency, magnitude = trim.merge_sweeps(
+        (coarse["frequency"], np.abs(complex_column(coarse, "v"))),
+        (fine["frequency"], np.abs(complex_column(fine, "v"))))
+    assert len(frequency) == 751 + 1001 - 101
+    centre, bottom = measure.notch_centre(frequency, magnitude)
+    assert centre == pytest.approx(F_NOTCH, abs=20e3)
+    assert bottom == pytest.approx(DEPTH, rel=1e-3)
+    lowest = measure.lowest_in_bands(frequency, magnitude, PASSBANDS)
+    assert lowest == pytest.approx(abs(notch_transfer(4.6e9)), rel=1e-6)
+    assert measure.rejection_db(frequency, magnitude, F_NOTCH - 10e6, F_NOTCH + 10e6, PASSBANDS) == \
+        pytest.approx(dense_rejection(F_NOTCH), abs=0.02)
+
+
+def test_notch_centre_refusals():
+    frequency, magnitude = notch_grid()
+    coarse = np.linspace(3.1e9, 10.6e9, 751)
+    with pytest.raises(MeasurementError, match="coarser"):
+        measure.notch_centre(coarse, np.abs(notch_transfer(coarse)))
+    with pytest.raises(MeasurementError, match="edge"):
+        measure.notch_centre(frequency, magnitude, low=5.1e9, high=5.8e9)
+    with pytest.raises(MeasurementError, match="edge"):
+        measure.notch_centre(frequency, 1 / magnitude)
+    with pytest.raises(MeasurementError, match="cover"):
+        measure.notch_centre(frequency[frequency < 5.5e9], magnitude[frequency < 5.5e9])
+
+
+@pytest.mark.parametrize("offset", [0.0, 16e6, -16e6, 4e6])
+def test_rejection_analytic(offset):
+    frequency, magnitude = notch_grid()
+    target = round((F_NOTCH + offset) / 1e6) * 1e6
+    found = measure.rejection_db(frequency, magnitude, target - 10e6, target + 10e6, PASSBANDS)
+    assert found == pytest.approx(dense_rejection(target), abs=0.02)
+
+
+def test_rejection_falls_off_centre():
+    frequency, magnitude = notch_grid()
+    centred = measure.rejection_db(frequency, magnitude, F_NOTCH - 10e6, F_NOTCH + 10e6, PASSBANDS)
+    above = measure.rejection_db(frequency, magnitude, F_NOTCH + 6e6, F_NOTCH + 26e6, PASSBANDS)
+    below = measure.rejection_db(frequency, magnitude, F_NOTCH - 26e6, F_NOTCH - 6e6, PASSBANDS)
+    assert centred > above + 6 and centred > below + 6
+    with pytest.raises(MeasurementError, match="coarser"):
+        measure.rejection_db(frequency, magnitude, 6.5e9, 6.52e9, PASSBANDS)
+
+
+def test_lowest_in_bands_both_orders():
+    # a slope that falls across the first band and rises across the second
+    frequency = np.linspace(3.0e9, 11.0e9, 81)
+    magnitude = np.where(frequency < 5.3e9, 5.0 - frequency / 1e9, frequency / 1e9 - 3.9)
+    expected = 5.0 - 4.6
+    assert measure.lowest_in_bands(frequency, magnitude, PASSBANDS) == pytest.approx(expected, rel=1e-9)
+    assert measure.lowest_in_bands(frequency, magnitude, PASSBANDS[::-1]) == pytest.approx(expected, rel=1e-9)
+    higher = np.where(frequency < 5.3e9, magnitude + 3, magnitude)
+    assert measure.lowest_in_bands(frequency, higher, PASSBANDS) == pytest.approx(6.0 - 3.9, rel=1e-9)
+    assert measure.lowest_in_bands(frequency, higher, PASSBANDS[::-1]) == pytest.approx(6.0 - 3.9, rel=1e-9)
+
+
+def test_finely_sampled():
+    frequency, _ = notch_grid()
+    assert measure.finely_sampled(frequency, 5.0e9, 5.02e9)
+    assert measure.finely_sampled(frequency, 4.8e9, 5.8e9)
+    assert not measure.finely_sampled(frequency, 4.795e9, 4.81e9)
+    assert not measure.finely_sampled(frequency, 5.79e9, 5.81e9)
+    assert not measure.finely_sampled(frequency, 3.0e9, 3.2e9)
+
+
+def test_merge_sweeps_orders_and_drops_repeats():
+    frequency, values = trim.merge_sweeps((np.array([3e9, 1e9, 2e9]), np.array([3j, 1j, 2j])),
+                                          (np.array([2e9, 1.5e9]), np.array([9j, 1.5j])))
+    np.testing.assert_array_equal(frequency, [1e9, 1.5e9, 2e9, 3e9])
+    np.testing.assert_array_equal(values, [1j, 1.5j, 2j, 3j])
+
+
+def test_notch_response_matches_full_sweep():
+    calls = []
+
+    def sweep(start, stop, points):
+        calls.append((start, stop, points))
+        frequency = np.linspace(start, stop, points)
+        return frequency, np.abs(notch_transfer(frequency))
+
+    frequency, magnitude = trim.notch_response(sweep)
+    assert calls[0] == (3.1e9, 10.6e9, 751) and len(calls) == 2
+    assert calls[1][0] <= F_NOTCH - 10e6 and calls[1][1] >= F_NOTCH + 10e6 and calls[1][2] == 41
+    full, full_magnitude = notch_grid()
+    assert measure.notch_centre(frequency, magnitude) == \
+        pytest.approx(measure.notch_centre(full, full_magnitude), rel=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Input impedance
+# ------------------------------------------------------------------------------
+def test_pad_impedance_analytic():
+    impedance = np.array([50.0, 25 - 10j, -8 + 40j, 200 + 0j])
+    voltage = 0.8 * impedance / (50 + impedance)
+    np.testing.assert_allclose(measure.pad_impedance(voltage, 0.8), impedance, rtol=1e-12)
+    np.testing.assert_allclose(measure.pad_impedance(voltage * 0.5, 0.4, source_ohms=50), impedance,
+                               rtol=1e-12)
+
+
+def test_pad_impedance_ngspice(simulate):
+    table = ngspice.read_table(simulate("port_match") / "port_match.txt")
+    impedance = measure.pad_impedance(complex_column(table, "v"), 1.0)
+    omega = 2 * math.pi * table["frequency"]
+    np.testing.assert_allclose(impedance, 50 + 1j * (omega * L_TANK - 1 / (omega * C_TANK)), atol=1e-4)
+    assert measure.lowest_resistance(table["frequency"], impedance, 5.1e9, 5.4e9) == \
+        pytest.approx(50, abs=1e-4)
+
+
+def test_lowest_resistance_both_orders():
+    # unequal dips at both ends, in both orders, and a negative one
+    frequency = np.linspace(1e9, 20e9, 191)
+    reactance = 1j * frequency / 1e9
+    for low_dip, high_dip in ((10.0, 25.0), (25.0, 10.0), (30.0, -3.0)):
+        resistance = np.where(frequency < 3e9, low_dip, np.where(frequency > 15e9, high_dip, 40.0))
+        assert measure.lowest_resistance(frequency, resistance + reactance, 1e9, 20e9) == \
+            min(low_dip, high_dip)
+    # band edges off the grid are interpolated
+    ramp = 30.0 + frequency / 1e9
+    assert measure.lowest_resistance(frequency, ramp, 2.05e9, 20e9) == pytest.approx(32.05, abs=1e-9)
+
+
+# ------------------------------------------------------------------------------
 # Gain and noise figure
 # ------------------------------------------------------------------------------
 def test_gain_analytic():
@@ -492,6 +661,40 @@ GARBLED = {
     "windows outside":         lambda: measure.window_peaks(TIME, WAVE, [(1e-9, 9e-9)]),
     "windows reversed":        lambda: measure.window_peaks(TIME, WAVE, [(2e-9, 1e-9)]),
     "windows garbled":         lambda: measure.window_peaks(TIME, WAVE, [1e-9]),
+    "notch missing":           lambda: measure.notch_centre(None, PEAK),
+    "notch truncated":         lambda: measure.notch_centre(GRID, PEAK[:-1]),
+    "notch nan":               lambda: measure.notch_centre(GRID, with_nan(1 / PEAK, 430)),
+    "notch unsorted":          lambda: measure.notch_centre(swapped(GRID), 1 / PEAK),
+    "notch text":              lambda: measure.notch_centre(GRID.astype(str), 1 / PEAK),
+    "notch negative":          lambda: measure.notch_centre(GRID, -1 / PEAK),
+    "bands missing":           lambda: measure.lowest_in_bands(GRID, PEAK, None),
+    "bands empty":             lambda: measure.lowest_in_bands(GRID, PEAK, []),
+    "bands garbled":           lambda: measure.lowest_in_bands(GRID, PEAK, [5e9]),
+    "bands outside":           lambda: measure.lowest_in_bands(GRID, PEAK, [(4e9, 5e9)]),
+    "bands reversed":          lambda: measure.lowest_in_bands(GRID, PEAK, [(5.5e9, 5e9)]),
+    "bands nan":               lambda: measure.lowest_in_bands(GRID, with_nan(PEAK), [(4.7e9, 5e9)]),
+    "bands zero":              lambda: measure.lowest_in_bands(GRID, PEAK * 0, [(4.7e9, 5e9)]),
+    "rejection truncated":     lambda: measure.rejection_db(GRID, PEAK[:-1], 5.1e9, 5.12e9,
+                                                            [(4.7e9, 5e9)]),
+    "rejection unsorted":      lambda: measure.rejection_db(swapped(GRID), PEAK, 5.1e9, 5.12e9,
+                                                            [(4.7e9, 5e9)]),
+    "rejection nan":           lambda: measure.rejection_db(GRID, with_nan(PEAK), 5.1e9, 5.12e9,
+                                                            [(4.7e9, 5e9)]),
+    "rejection zero":          lambda: measure.rejection_db(GRID, PEAK * 0, 5.1e9, 5.12e9,
+                                                            [(4.7e9, 5e9)]),
+    "rejection outside":       lambda: measure.rejection_db(GRID, PEAK, 5.99e9, 6.01e9,
+                                                            [(4.7e9, 5e9)]),
+    "impedance missing":       lambda: measure.pad_impedance(None, 1.0),
+    "impedance empty":         lambda: measure.pad_impedance([], 1.0),
+    "impedance nan":           lambda: measure.pad_impedance(with_nan(VOLTS), 1.0),
+    "impedance text":          lambda: measure.pad_impedance(["0.5"], 1.0),
+    "impedance open":          lambda: measure.pad_impedance([0.5, 1.0], 1.0),
+    "impedance zero emf":      lambda: measure.pad_impedance([0.5], 0.0),
+    "resistance missing":      lambda: measure.lowest_resistance(WIDE, None, 1e9, 20e9),
+    "resistance truncated":    lambda: measure.lowest_resistance(WIDE, VOLTS[:-1], 1e9, 20e9),
+    "resistance short sweep":  lambda: measure.lowest_resistance(WIDE[:-300], VOLTS[:-300], 1e9, 20e9),
+    "resistance nan":          lambda: measure.lowest_resistance(WIDE, with_nan(VOLTS), 1e9, 20e9),
+    "resistance unsorted":     lambda: measure.lowest_resistance(swapped(WIDE), VOLTS, 1e9, 20e9),
     "lowest missing":          lambda: measure.lowest(None),
     "lowest empty":            lambda: measure.lowest({}),
     "lowest nan":              lambda: measure.lowest({"tt": 1.0, "slow": float("nan")}),
