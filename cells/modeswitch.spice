@@ -8,7 +8,7 @@ xgate     rfg    nboff  vss   vss  sg13_lv_nmos  w=20u   l=0.13u  ng=10  $ 30 oh
 
 * shunt termination
 xterm     rfin   nboff  tap   vss  sg13_lv_nmos  w=40u   l=0.13u  ng=20  $ 15 ohm on
-xrterm    tap    vss    vss        rppd  w=8u  l=1.2u                    $ 45 ohm, 60 ohm with the switch
+xrterm    tap    vss    vss        rppd  w=8u  l=2.6u                    $ 90 ohm, 105 ohm with the switch, the rest of the input in parallel
 
 * estimated wire load
 cwire_tap tap    vss    5f
