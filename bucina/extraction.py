@@ -26,6 +26,7 @@ TAIL_EDGE        = 0.5e-9
 TAIL_STEP        = "2p"
 TAIL_STOP        = 3e-9
 ROOT_FIT_ERROR   = 0.01                       # largest relative misfit of G_pair against tail current
+TAIL_FIT_ERROR   = 0.005                      # largest relative misfit of the tail current against code
 BUFFER_DRIVES    = (0.01, 0.1, 0.2, 0.3)      # peak volts at P, the first as the small-signal reference
 BUFFER_STEP      = "1p"
 BUFFER_STOP      = 30e-9                      # three time constants of the input coupling
@@ -143,6 +144,39 @@ def root_fit(current, conductance):
     return tuple(float(value) for value in coefficients), misfit
 
 
+def tail_fit(current):
+    """Fixed leg, bit currents and compression of I = L/(1 + k*L), L the linear sum, over every code.
+
+    The tail node falls as the current rises, so each leg of the tail DAC
+    gives less than it does alone, and a plain sum of the bits reads high at
+    the upper codes. Returns the currents of L in amperes, k in 1/A, and the
+    largest relative misfit.
+    """
+    current = measure._vector("tail current", current, minimum=4)
+    codes = current.size
+    width = codes.bit_length() - 1
+    if codes != 1 << width:
+        raise MeasurementError(f"{codes} tail currents are not one for every code of a binary word")
+    if np.any(current <= 0):
+        raise MeasurementError("tail currents must be positive")
+    bits = np.array([[(code >> bit) & 1 for bit in range(width)] for code in range(codes)], dtype=float)
+
+    def model(values):
+        linear = values[0] + bits @ values[1:-1]
+        return linear / (1 + values[-1] * linear)
+
+    start = np.r_[current[0], [current[1 << bit] - current[0] for bit in range(width)], 0.0]
+    if np.any(start[1:-1] <= 0):
+        raise MeasurementError("a bit of the tail DAC adds no current")
+    found = least_squares(lambda values: model(values) / current - 1, start,
+                          x_scale=np.r_[start[:-1], 1 / current[-1]])
+    if not found.success:
+        raise MeasurementError(f"the tail fit did not converge: {found.message}")
+    misfit = float(np.max(np.abs(found.fun)))
+    values = [float(value) for value in found.x]
+    return values[0], values[1:-1], values[-1], misfit
+
+
 def pair_fit(voltage, current):
     """G, A and g3 of i = -A*tanh(G*v/A) + g3*v**3, one fit over the pair's knee.
 
@@ -230,7 +264,7 @@ def lag_time(time, current, edge):
 # ------------------------------------------------------------------------------
 # Block benches
 # ------------------------------------------------------------------------------
-def _reference_lines(temp):
+def reference_lines(temp):
     return [f"ireference vdd    iref   {trim.reference_current(temp):.6e}",
             f"rreference vdd    iref   {REFERENCE_SHUNT:g}"]
 
@@ -240,7 +274,7 @@ def front_end_circuit(temp, values):
     return "\n".join([
         "vsupply    vdd     0      {vdd}",
         "venable    en      0      {vdd}",
-        *_reference_lines(temp),
+        *reference_lines(temp),
         "vsource    emf     0      dc 0 ac 0",
         "rsource    emf     pad    50",
         "xesdvdd    vdd     pad    0  diodevdd_2kv",
@@ -317,7 +351,7 @@ def buffer_circuit(temp, drives):
     """One buffer for each drive into its own mixer load, P a sine about VDD, with the bias block."""
     lines = ["vsupply    vdd     0      {vdd}",
              "venable    en      0      {vdd}",
-             *_reference_lines(temp),
+             *reference_lines(temp),
              "xbias      iref    vbn    vbl   vbb   vdd   0     en   bias"]
     for index, drive in enumerate(drives):
         lines += [f"bdrive{index}    p{index}     0      v = v(vdd) + {drive:.6e}*sin({2 * math.pi * CENTRE:.9e}*time)",
@@ -373,7 +407,7 @@ def core_circuit(temp):
     return "\n".join([
         "vsupply    vdd     0      {vdd}",
         "venable    en      0      {vdd}",
-        *_reference_lines(temp),
+        *reference_lines(temp),
         "xbias      iref    vbn    vbl   vbb   vdd   0     en   bias",
         "vcommon    cm      0      dc {vdd}",
         "vdifference d      0      dc 0",
@@ -456,10 +490,23 @@ def extract_core(folder, temp, vdd, qcode):
         currents.append(tail)
         conductances.append(gt - conductance)
         capacitances.append(capacitance)
-    values["itail_fixed"] = currents[0]
-    for bit in range(5):
-        values[f"itail{bit}"] = currents[1 << bit] - currents[0]
-    coefficients, misfit = root_fit(currents, conductances)
+
+    # The model sums its legs, so each leg is taken before the tail DAC's
+    # compression and G_pair is fitted against that sum, which follows the
+    # code smoothly. Bits measured alone sum high at the upper codes, which
+    # overstated G_pair and the model's Q at slow_hot.
+    fixed, weights, compression, misfit = tail_fit(currents)
+    if misfit > TAIL_FIT_ERROR:
+        raise MeasurementError(f"tail current against code misfits by {misfit:.2%}")
+    values["itail_fixed"] = fixed
+    for bit, weight in enumerate(weights):
+        values[f"itail{bit}"] = weight
+    legs = np.array([fixed + sum(weight for bit, weight in enumerate(weights) if (code >> bit) & 1)
+                     for code in range(trim.CODES)])
+    notes["tail_compression_per_a"] = compression
+    notes["tail_misfit_pct"] = misfit * 100
+
+    coefficients, misfit = root_fit(legs, conductances)
     if misfit > ROOT_FIT_ERROR:
         raise MeasurementError(f"G_pair against tail current misfits by {misfit:.2%}")
     values["gpair_root"], values["gpair_linear"], values["gpair_power"] = coefficients
@@ -472,8 +519,8 @@ def extract_core(folder, temp, vdd, qcode):
     # large-signal curve at the middle channel's code
     voltage, current = bench.pair_curve(qcode)
     fit = pair_fit(voltage, current)
-    values["apair"] = fit["a"] / currents[qcode]
-    values["g3pair"] = fit["g3"] / currents[qcode]
+    values["apair"] = fit["a"] / legs[qcode]
+    values["g3pair"] = fit["g3"] / legs[qcode]
     notes.update({f"pair_{name}": value for name, value in fit.items()})
     notes["pair_tail"] = currents[qcode]
 

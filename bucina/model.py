@@ -11,7 +11,7 @@ import numpy as np
 from bucina import measure, ngspice, trim, wake
 from bucina.extraction import REFERENCE_SHUNT
 from bucina.measure import MeasurementError
-from bucina.model_runs import _code_commands, bench_lines, model_card, model_deck, model_ports
+from bucina.model_runs import bench_lines, code_commands, model_card, model_deck, model_ports
 from bucina.wake import CONTROL_STOP, KICK_GUARD, KICK_PERIOD, kick_times, windows
 
 # ------------------------------------------------------------------------------
@@ -259,7 +259,7 @@ def kicked_card(parameters, start, stop):
 def control_run(folder, osdi, parameters, temp, vdd, bank, qcode, frequency):
     """Largest per-cycle amplitude at MIXIN in the last 50 ns, the pair past onset and kicked once."""
     card = kicked_card(parameters, CONTROL_KICK, CONTROL_KICK + KICK_PERIOD / 2)
-    control = [*_code_commands(bank, qcode, vdd), f"tran {wake.MAX_STEP} {CONTROL_STOP:.6e} 0 {wake.MAX_STEP}",
+    control = [*code_commands(bank, qcode, vdd), f"tran {wake.MAX_STEP} {CONTROL_STOP:.6e} 0 {wake.MAX_STEP}",
                "wrdata control.txt v(mixin)"]
     (Path(folder) / "control.txt").unlink(missing_ok=True)
     body = "\n".join(bench_lines(temp, "vsource    emf     0      dc 0"))

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from bucina import measure, ngspice, trim
-from bucina.extraction import _reference_lines
+from bucina.extraction import reference_lines
 from bucina.measure import MeasurementError
 from bucina.tones import compression_point, tone_amplitudes, two_tone_grid
 
@@ -54,7 +54,7 @@ def bench_lines(temp, source, codes=True):
     """Sources and loads of the AC bench around the model, with the given RF source line."""
     lines = ["vsupply    vdd     0      {vdd}",
              source,
-             *_reference_lines(temp),
+             *reference_lines(temp),
              "venable    en      0      {vdd}",
              "vqon       qon     0      {vdd}"]
     if codes:
@@ -73,7 +73,7 @@ def model_ports():
             "rmixload   mixin   0      2k"]
 
 
-def _code_commands(bank, qcode, vdd):
+def code_commands(bank, qcode, vdd):
     commands = []
     for prefix, word in (("q", qcode), ("b", bank)):
         for bit in range(5):
@@ -94,7 +94,7 @@ def model_points(folder, osdi, card, settings, temp, vdd):
     start, stop, points = trim.RESPONSE
     control = []
     for index, (bank, qcode) in enumerate(settings):
-        control += _code_commands(bank, qcode, vdd)
+        control += code_commands(bank, qcode, vdd)
         control += [f"ac lin {points} {start} {stop}",
                     "let mixin_magnitude = abs(v(mixin))",
                     f"wrdata model_ac_{index}.txt mixin_magnitude",
@@ -133,7 +133,7 @@ def rf_run(folder, osdi, card, temp, vdd, point, source_lines, stop, name):
     """A transient of the model at one setting, with the given RF source lines."""
     bank, qcode = point
     body = "\n".join([*source_lines, *bench_lines(temp, "* RF source above")])
-    control = [*_code_commands(bank, qcode, vdd), f"tran {RF_STEP} {stop:.6e} 0 {RF_STEP}",
+    control = [*code_commands(bank, qcode, vdd), f"tran {RF_STEP} {stop:.6e} 0 {RF_STEP}",
                f"wrdata {name}.txt v(mixin)"]
     table = Path(folder) / f"{name}.txt"
     table.unlink(missing_ok=True)

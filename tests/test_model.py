@@ -74,6 +74,49 @@ def test_root_fit_of_a_pair_against_tail_current():
     assert misfit < 1e-9
 
 
+def tail_currents(fixed, weights, compression):
+    linear = np.array([fixed + sum(weight for bit, weight in enumerate(weights) if (code >> bit) & 1)
+                       for code in range(32)])
+    return linear / (1 + compression * linear)
+
+
+def test_tail_fit_recovers_legs_and_compression():
+    weights = [0.162e-3, 0.324e-3, 0.648e-3, 1.296e-3, 2.592e-3]
+    fixed, found, compression, misfit = extraction.tail_fit(tail_currents(1.4e-3, weights, 18.0))
+    assert fixed == pytest.approx(1.4e-3, rel=1e-4)
+    assert found == pytest.approx(weights, rel=1e-4)
+    assert compression == pytest.approx(18.0, rel=1e-3)
+    assert misfit < 1e-6
+
+
+def test_tail_fit_of_a_plain_sum_has_no_compression():
+    weights = [0.15e-3, 0.3e-3, 0.6e-3, 1.2e-3, 2.4e-3]
+    fixed, found, compression, misfit = extraction.tail_fit(tail_currents(1.2e-3, weights, 0.0))
+    assert abs(compression) < 1e-3
+    assert found == pytest.approx(weights, rel=1e-4)
+
+
+def test_tail_fit_needs_every_code():
+    currents = tail_currents(1.2e-3, [0.15e-3, 0.3e-3, 0.6e-3, 1.2e-3, 2.4e-3], 5.0)
+    with pytest.raises(MeasurementError, match="every code"):
+        extraction.tail_fit(currents[:31])
+
+
+def test_tail_fit_of_garbled_currents_fails():
+    currents = tail_currents(1.2e-3, [0.15e-3, 0.3e-3, 0.6e-3, 1.2e-3, 2.4e-3], 5.0)
+    currents[9] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        extraction.tail_fit(currents)
+    with pytest.raises(MeasurementError, match="positive"):
+        extraction.tail_fit(-tail_currents(1.2e-3, [0.15e-3, 0.3e-3, 0.6e-3, 1.2e-3, 2.4e-3], 5.0))
+
+
+def test_tail_fit_of_a_dead_bit_fails():
+    currents = tail_currents(1.2e-3, [0.15e-3, 0.0, 0.6e-3, 1.2e-3, 2.4e-3], 5.0)
+    with pytest.raises(MeasurementError, match="adds no current"):
+        extraction.tail_fit(currents)
+
+
 def pair_curve(conductance, limit, cubic):
     voltage = np.round(np.arange(-0.8, 0.8001, 0.01), 10)
     return voltage, -limit * np.tanh(conductance * voltage / limit) + cubic * voltage ** 3
