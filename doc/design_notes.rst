@@ -541,3 +541,154 @@ tt. The limit is now fitted to the buffer's own compression at four drive levels
 raised the model's IIP3 at tt from -27.6 to -24.9 dBm. Fitting the pair to its describing
 function at 5.25 GHz instead of its DC curve gained only 0.5 dB at tt, and the pair stays on
 its DC curve.
+
+31. Model's Q high at slow_hot
+==============================
+
+The ``model`` bench at slow_hot put the model's Q 5.8 % and its gain 0.44 dB above the
+transistors at the 5170 MHz setting (bank 9, Q code 15), 4.5 % and 2.7 % high at the other two
+settings, where the other corners agreed within 1.4 % and 0.054 dB. The gain error is the Q
+error alone, since the gain at centre follows Q.
+
+The core alone was measured first, in the model bench's own core deck on the extracted core at
+slow_hot. Its differential admittance at bank 9 and Q code 15, against the model's sum of C0,
+Gt, the bank bits and G_pair at the measured tail current, agreed within 4 uS of its -6.0 mS
+from 5.05 to 5.45 GHz, so the bank, the pair's conductance and their frequency dependence are sound.
+The model, however, does not use the measured tail current. It adds the fixed leg and each bit,
+every bit measured alone from code 0. The tail node falls as the current rises, so every leg of
+the tail DAC gives less with the others on, and the sum reads high at the upper codes. The
+table gives that error from the core bench at two corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, Q code
+     - Tail current (mA)
+     - Sum of the legs (mA)
+     - G_pair too high by (uS)
+   * - tt, 7
+     - 2.224
+     - 2.227
+     - 4.6
+   * - slow_hot, 11
+     - 3.102
+     - 3.121
+     - 25.4
+   * - slow_hot, 13
+     - 3.407
+     - 3.442
+     - 41.8
+   * - slow_hot, 15
+     - 3.710
+     - 3.765
+     - 64.1
+
+At slow_hot the pair cancels about 6.8 mS, and the loaded Q of 44 leaves about 1.2 mS of net
+loss across the tank, so 64 uS of extra G_pair raises Q by about 5 %, as seen. At tt the Q
+codes are low and the error is a tenth as large.
+
+The extraction now fits the 32 tail currents with I = L/(1 + k L), where L is the fixed leg
+plus the bits that are on, and gives the model those legs (``extraction.tail_fit``). k is
+4.8 per ampere at tt and 18.5 at slow_hot, and the fit holds every code within 0.12 %. G_pair,
+and A and g3 per ampere, are fitted against L, the current that the model computes, so the
+model needs no new term. The ``model`` bench (``signoff sim signoff/bucina.toml model``,
+extracted core) gives the errors below, with the errors before the fix in brackets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - slow_hot
+     - fast
+   * - gain error (dB)
+     - 0.021 (0.043)
+     - 0.043 (0.040)
+     - 0.009 (0.437)
+     - 0.020 (0.054)
+   * - Q error (%)
+     - 1.2 (1.4)
+     - 1.4 (1.4)
+     - 0.8 (5.8)
+     - 1.0 (1.4)
+
+The model's Q still reads about 1 % high at every corner.
+
+32. Kit filler on the routed block
+==================================
+
+The kit ships a KLayout filler, ``libs.tech/klayout/tech/scripts/filler.py``, which runs its
+Activ and GatPoly, Metal and TopMetal macros. It was run on the routed sequencer's
+``6_final.gds`` from ``make flow`` with ``PDK=ihp-sg13g2``. It took 3 s and wrote the layout
+unchanged. Each macro fills only the holes of the EdgeSeal layer, the inside of a chip's seal
+ring, and a block has no seal ring. The kit's deck with density (``run_drc.py``,
+``--density_thr=1``, one thread) then marked M1.j to M5.j, TM1.c, TM2.c, AFil.g and GFil.g,
+one marker each. The script's only options turn a macro off, and its metal distances are asked
+in a dialog that batch mode skips, so no setting of it fills a block.
+
+To see whether the kit's patterns would do once they had an area, a copy of the block was
+given an EdgeSeal frame round the die, filled, and stripped of the frame before the deck ran.
+GFil.g then passed, while the other eight rules were still marked. The routed block leaves
+open only narrow gaps between its wires and its TopMetal stripes. There the kit's metal
+pattern places its 1 um squares at a pitch of 2.5 to 3 um, and its TopMetal boxes of 5 by
+10 um, kept 3 um from drawn TopMetal, fit almost nowhere. The table gives the global densities
+that the deck reported for each run, in percent.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Minimum
+     - Routed, platform fill
+     - Kit filler in a frame
+     - ``fill.py``
+   * - Activ
+     - 35
+     - 25.4
+     - 29.9
+     - 35.8
+   * - GatPoly
+     - 15
+     - 13.3
+     - 16.0
+     - 18.1
+   * - Metal1
+     - 35
+     - 23.6
+     - 29.4
+     - 42.3
+   * - Metal2
+     - 35
+     - 8.9
+     - 16.1
+     - 38.1
+   * - Metal3
+     - 35
+     - 11.2
+     - 16.1
+     - 41.2
+   * - Metal4
+     - 35
+     - 19.0
+     - 25.7
+     - 38.2
+   * - Metal5
+     - 35
+     - 24.9
+     - 30.5
+     - 36.5
+   * - TopMetal1
+     - 25
+     - 11.4
+     - 15.0
+     - 29.9
+   * - TopMetal2
+     - 25
+     - 11.7
+     - 11.7
+     - 30.1
+
+The block is therefore filled by ``flow/fill.py``, which places smaller boxes at the kit's
+filler spacing in several passes and takes Activ and GatPoly into the 6 um margin outside the
+rows. The deck marks nothing on its output. These runs were made on the committed RTL.
