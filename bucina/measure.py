@@ -193,17 +193,22 @@ def peak_span(frequency, magnitude, low=4.6e9, high=6.0e9):
 # ------------------------------------------------------------------------------
 # Notch and rejection
 # ------------------------------------------------------------------------------
-def notch_centre(frequency, magnitude, low=4.8e9, high=5.8e9):
+def notch_centre(frequency, magnitude, low=4.8e9, high=5.8e9, edges=False):
     """Centre and |V| of the lowest point of the response in the window, interpolated.
 
     The lowest sample and its neighbours must be 1 MHz apart or less. A
     parabola through their squared magnitudes gives the minimum, since
-    |V|^2 is quadratic in frequency near a notch.
+    |V|^2 is quadratic in frequency near a notch. A lowest point on the
+    window's edge is an error, or with edges set, the edge and its |V|.
     """
     f, v = _response(frequency, magnitude, low, high)
     bottom = int(np.argmin(v))
     if bottom == 0 or bottom == len(v) - 1:
-        raise MeasurementError(f"notch at {f[bottom]:g} Hz lies on the window edge")
+        if not edges:
+            raise MeasurementError(f"notch at {f[bottom]:g} Hz lies on the window edge")
+        if f[bottom] != low and f[bottom] != high:
+            raise MeasurementError(f"the sweep holds no point on the window edge next to {f[bottom]:g} Hz")
+        return float(f[bottom]), float(v[bottom])
     x = f[bottom - 1:bottom + 2] - f[bottom]
     if np.max(np.abs(x)) > FINEST_GRID_HZ * (1 + 1e-6):
         raise MeasurementError(f"grid step round the notch at {f[bottom]:g} Hz is coarser than 1 MHz")

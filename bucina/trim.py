@@ -172,6 +172,11 @@ class Notch:
     gain_db: float = math.nan                 # lowest over the passbands
     rejections: dict = field(default_factory=dict, repr=False)
 
+    @property
+    def inside(self):
+        """False where the gain falls to a window edge, so the notch lies beyond it."""
+        return NOTCH_WINDOW[0] < self.centre < NOTCH_WINDOW[1]
+
 
 @dataclass
 class Setting:
@@ -332,7 +337,7 @@ class AcBench:
         if key not in self._notches:
             self._set(bank, qcode, EMF, 0)
             frequency, magnitude = notch_response(self.response)
-            centre, bottom = measure.notch_centre(frequency, magnitude, *NOTCH_WINDOW)
+            centre, bottom = measure.notch_centre(frequency, magnitude, *NOTCH_WINDOW, edges=True)
             lowest = measure.lowest_in_bands(frequency, magnitude, PASSBANDS)
             self._notches[key] = Notch(bank, qcode, frequency, magnitude, centre,
                                        measure.gain_db(bottom, EMF), measure.gain_db(lowest, EMF))

@@ -274,6 +274,19 @@ def test_notch_centre_refusals():
         measure.notch_centre(frequency[frequency < 5.5e9], magnitude[frequency < 5.5e9])
 
 
+@pytest.mark.parametrize("low, high, edge", [(5.1e9, 5.8e9, 5.1e9), (4.8e9, 4.95e9, 4.95e9)])
+def test_notch_centre_beyond_the_window_gives_the_edge(low, high, edge):
+    frequency, magnitude = notch_grid()
+    centre, bottom = measure.notch_centre(frequency, magnitude, low, high, edges=True)
+    assert centre == edge
+    assert bottom == pytest.approx(abs(notch_transfer(edge)), rel=1e-9)
+
+    # an edge between samples has no magnitude of its own
+    off_grid = (low + 0.5e6, high) if edge == low else (low, high - 0.5e6)
+    with pytest.raises(MeasurementError, match="edge"):
+        measure.notch_centre(frequency, magnitude, *off_grid, edges=True)
+
+
 @pytest.mark.parametrize("offset", [0.0, 16e6, -16e6, 4e6])
 def test_rejection_analytic(offset):
     frequency, magnitude = notch_grid()
