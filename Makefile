@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build tables cosim layout extract picture antenna model flow routed-picture test tune wake seq blocks crossings bank noise \
+.PHONY: all build tables cosim layout extract picture antenna model flow routed-picture test tune wake seq blocks crossings bank dualplot noise \
         twotone seqpower pdstep signoff clean
 
 all: build
@@ -66,6 +66,9 @@ blocks:
 
 crossings: extract
 	$(PYTHON) tools/blocks.py margin,lna,bias,buffer crossings --extracted
+
+dualplot: extract
+	SIGNOFF_NETLIST=build/extracted/core.merged.spice $(PYTHON) tools/dualplot.py
 
 bank: extract
 	$(PYTHON) tools/bank.py --extracted

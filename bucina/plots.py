@@ -24,6 +24,35 @@ def response(bench, settings, path):
     return _save(figure, axes, "frequency (GHz)", "gain to MIXIN (dB)", path)
 
 
+def dual_response(wide, narrow, path):
+    """Wideband gain at the three notch settings beside the narrowband response.
+
+    Each curve is a (label, frequency, gain in dB) triple.
+    """
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9.6, 3.6), dpi=100,
+                                         gridspec_kw={"width_ratios": [3, 2]})
+    for label, frequency, gain in wide:
+        left.plot(frequency / 1e9, gain, label=label)
+    for low, high in trim.PASSBANDS:
+        left.axvspan(low / 1e9, high / 1e9, color="0.9", zorder=0)
+    left.set_xlim(1, 12)
+    left.set_title("MODE high", fontsize=9)
+    for label, frequency, gain in narrow:
+        right.plot(frequency / 1e9, gain, label=label)
+    right.set_xlim(4.9, 5.6)
+    right.set_title("MODE low", fontsize=9)
+    for axes in (left, right):
+        axes.set_xlabel("frequency (GHz)")
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=7)
+    left.set_ylabel("gain to MIXIN (dB)")
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    plt.close(figure)
+    return path
+
+
 def wake_up(time, mixin, qon, mids, amplitudes, settle_time, path):
     """MIXIN and its per-cycle amplitude through a wake-up, with QON."""
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.2), dpi=100, sharex=True,
