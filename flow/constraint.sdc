@@ -4,7 +4,7 @@
 source /opt/signoff/sdc.tcl
 
 set period      15.625
-set asynchronous [get_ports {EN QTRIM[*] BANKIN[*]}]
+set asynchronous [get_ports {EN MODEIN QTRIM[*] QTRIMW[*] BANKIN[*]}]
 
 # ------------------------------------------------------------------------------
 # Clock
@@ -23,9 +23,9 @@ set_max_fanout   8                             [current_design]
 # ------------------------------------------------------------------------------
 # Inputs
 # ------------------------------------------------------------------------------
-# EN, QTRIM and BANKIN change at any time and are re-synchronised inside.
-# Their paths keep a bound of a fifth of the period, so that the bits of a
-# word land within one cycle of each other, and carry no hold check.
+# EN, MODEIN and the three words change at any time and are re-synchronised
+# inside. Their paths keep a bound of a fifth of the period, so that the bits
+# of a word land within one cycle of each other, and carry no hold check.
 set_input_delay 0.0 -clock CLK $asynchronous
 set_max_delay   -ignore_clock_latency [expr {0.2 * $period}] -from $asynchronous
 set_false_path  -hold -from $asynchronous

@@ -19,8 +19,9 @@ def bus(name):
 
 
 # The order of the RTL's port list, buses from bit 4 down, then the supplies
-PORTS   = ["CLK", "EN", *bus("QTRIM"), *bus("BANKIN"), "QON", *bus("QCODE"), *bus("BANK"), "READY", "VDD", "VSS"]
-OUTPUTS = ["QON", *bus("QCODE"), *bus("BANK"), "READY"]
+PORTS   = ["CLK", "EN", "MODEIN", *bus("QTRIM"), *bus("QTRIMW"), *bus("BANKIN"),
+           "QON", *bus("QCODE"), *bus("BANK"), "MODE", "READY", "VDD", "VSS"]
+OUTPUTS = ["QON", *bus("QCODE"), *bus("BANK"), "MODE", "READY"]
 
 VDD     = 1.2
 LOW_MAX = 0.1 * VDD
