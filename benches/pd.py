@@ -86,18 +86,25 @@ def split(means):
     return total, parts
 
 
-def measure(folder, stop=STOP, max_step=MAX_STEP, name="pd"):
-    """Figure and parts of one power-down run of the routed sequencer."""
+# Input words of each top level, every pin that it leaves free held high
+INPUTS = {
+    "bucina":      {"trim": 31, "bank": 31},
+    "bucina_dual": {"trim": 31, "bank": 31, "mode": 1, "wide_trim": 31},
+}
+
+
+def measure(folder, stop=STOP, max_step=MAX_STEP, name="pd", top="bucina"):
+    """Figure and parts of one power-down run of the routed sequencer and a top level."""
     folder.mkdir(parents=True, exist_ok=True)
     netlist = wake.gate_netlist(ROUTED, folder)
     # EN stays low for the whole run, so the reference never starts. The
-    # sequencer holds BANK at 0 while EN is low, and EN low turns every bank
-    # switch off whatever its code, so BANKIN at 31 only sets the input pins.
-    # The supply ramps from 0 with uic, because after an operating point the
-    # transient at slow ran past 10 CPU-minutes. The analog part then still
-    # settles in the window, so at tt the figure reads 3 % above a run from
-    # an operating point, while at fast the two agree.
-    run = wake.Wake(stop=stop, enable_time=2 * stop, trim=31, bank=31, max_step=f"{max_step:.4e}",
+    # sequencer holds BANK and MODE at 0 while EN is low, and EN low turns
+    # every bank switch off whatever its code, so the words at 31 only set
+    # the input pins. The supply ramps from 0 with uic, because after an
+    # operating point the transient at slow ran past 10 CPU-minutes. The
+    # analog part then still settles in the window, so at tt the figure reads
+    # 3 % above a run from an operating point, while at fast the two agree.
+    run = wake.Wake(stop=stop, enable_time=2 * stop, **INPUTS[top], top=top, max_step=f"{max_step:.4e}",
                     saves=(*(vector for vector, _ in PARTS.values()), PIN), cells=netlist,
                     supply_ramp=SUPPLY_RAMP, uic=True)
     table = run.run(folder, name)
@@ -106,10 +113,10 @@ def measure(folder, stop=STOP, max_step=MAX_STEP, name="pd"):
     return netlist, total, parts
 
 
-def main():
-    folder = ngspice.work_folder("pd")
-    netlist, total, parts = measure(folder)
-    print(f"routed sequencer {netlist.instances} cells from {ROUTED}")
+def main(top="bucina", name="pd"):
+    folder = ngspice.work_folder(name)
+    netlist, total, parts = measure(folder, name=name, top=top)
+    print(f"{top}, routed sequencer {netlist.instances} cells from {ROUTED}")
     for part, current in parts.items():
         print(f"{part:<22} {current * 1e6:9.4f} uA")
     print(f"idd_ua = {total * 1e6:.4f}")

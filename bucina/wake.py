@@ -22,7 +22,9 @@ SETTLE_CYCLES = 16
 ENS_DELAY     = 8e-9           # EN to ENS, 5 to 11 ns over the corners with the RTL's drivers on VDDS
 
 SEQUENCER_OUTPUTS = ("qon", "qcode4", "qcode3", "qcode2", "qcode1", "qcode0",
-                     "bank4", "bank3", "bank2", "bank1", "bank0", "ready")
+                     "bank4", "bank3", "bank2", "bank1", "bank0", "mode", "ready")
+SINGLE_BITS       = ("qon", "mode", "ready")
+TOPS              = {"bucina": (), "bucina_dual": ("mode",)}   # the top's pins between EN and QON
 CELL_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk"),
                     "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 SUPPLY_CELL  = ngspice.ROOT / "cells" / "seqpower.spice"
@@ -55,6 +57,20 @@ def qon_time(enable_time):
 
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v:.6e}" for t, v in points) + ")"
+
+
+def word_points(changes, bit, rail, edge=CLOCK_EDGE):
+    """Corners of one bit of a word given as (time, code) changes, the first at time 0."""
+    if not changes or changes[0][0] != 0:
+        raise ValueError("a changing word needs its code at time 0 first")
+    level = rail if (changes[0][1] >> bit) & 1 else 0.0
+    points = [(0.0, level)]
+    for time, code in changes[1:]:
+        if time <= points[-1][0]:
+            raise ValueError("the changes of a word must be in time order")
+        points += [(time, level), (time + edge, rail if (code >> bit) & 1 else 0.0)]
+        level = points[-1][1]
+    return points
 
 
 # ------------------------------------------------------------------------------
@@ -157,11 +173,11 @@ def gate_netlist(cdl, folder, name="bucina_seq"):
 
 def sequencer_pin_nets():
     """Deck net of each pin of the routed sequencer."""
-    nets = {"CLK": "clkpin", "EN": "ens", "VDD": "vddcells", "VSS": "0"}
-    for word in ("QTRIM", "BANKIN"):
+    nets = {"CLK": "clkpin", "EN": "ens", "MODEIN": "modein", "VDD": "vddcells", "VSS": "0"}
+    for word in ("QTRIM", "QTRIMW", "BANKIN"):
         nets.update({f"{word}[{bit}]": f"{word.lower()}{bit}" for bit in range(5)})
     for output in SEQUENCER_OUTPUTS:
-        pin = output.upper() if output in ("qon", "ready") else f"{output[:-1].upper()}[{output[-1]}]"
+        pin = output.upper() if output in SINGLE_BITS else f"{output[:-1].upper()}[{output[-1]}]"
         nets[pin] = f"{output}_cell"
     return nets
 
@@ -181,12 +197,19 @@ def sequencer_instance(pins):
 # ------------------------------------------------------------------------------
 @dataclass
 class Wake:
-    """One transient of the whole circuit with its sources."""
+    """One transient of the whole circuit with its sources.
+
+    A code word (trim, wide_trim, bank, mode) is a number, or a list of
+    (time, code) changes from time 0. bucina ties MODEIN and QTRIMW low.
+    """
 
     stop: float
     enable_time: float
-    trim: int
-    bank: int
+    trim: object
+    bank: object
+    mode: object = 0
+    wide_trim: object = 0
+    top: str = "bucina"
     tone: float = 0.0
     frequency: float = 5.25e9
     supply_ramp: float = 0.0
@@ -196,6 +219,22 @@ class Wake:
     max_step: str = MAX_STEP
     cells: GateNetlist = None
     uic: bool = False
+
+    def __post_init__(self):
+        if self.top not in TOPS:
+            raise ValueError(f"no top level {self.top}")
+        if self.top == "bucina" and (self.mode != 0 or self.wide_trim != 0):
+            raise ValueError("bucina ties MODEIN and QTRIMW low")
+        if self.fixed_codes is not None and not isinstance(self.mode, int):
+            raise ValueError("fixed codes take a fixed mode")
+
+    def words(self):
+        """Name, value and width of each input word that the deck's sequencer reads."""
+        words = [("qtrim", self.trim, 5), ("bankin", self.bank, 5)]
+        # The RTL's subcircuit for bucina ties MODEIN and QTRIMW inside
+        if self.top != "bucina" or self.cells is not None:
+            words += [("modein", self.mode, 1), ("qtrimw", self.wide_trim, 5)]
+        return words
 
     def circuit(self, vdd, vdd_dig, temp):
         reference = trim.reference_current(temp)
@@ -223,12 +262,17 @@ class Wake:
 
         # codes
         # A code bit at 1 is taken from the digital supply, so that the current
-        # into the sequencer's input pins counts in the supply's current.
+        # into the sequencer's input pins counts in the supply's current. A
+        # word that changes in the run is driven from VSS.
         lines.append("vcodes   vddd vddcodes dc 0")
-        for name, word in (("qtrim", self.trim), ("bankin", self.bank)):
-            for bit in range(4, -1, -1):
-                rail = "vddcodes" if (word >> bit) & 1 else "0"
-                lines.append(f"v{name}{bit} {name}{bit} {rail} dc 0")
+        for name, word, width in self.words():
+            for bit in range(width - 1, -1, -1):
+                net = f"{name}{bit}" if width > 1 else name
+                if isinstance(word, int):
+                    rail = "vddcodes" if (word >> bit) & 1 else "0"
+                    lines.append(f"v{net} {net} {rail} dc 0")
+                else:
+                    lines.append(f"v{net} {net} 0 {pwl(word_points(word, bit, vdd_dig))}")
 
         # RF source, pad and load
         lines.append(f"vsource  emf 0 dc 0 sin(0 {self.tone:.6e} {self.frequency:.6e})")
@@ -242,19 +286,26 @@ class Wake:
         # sequencer or fixed codes
         if self.cells is not None:
             lines += self.cell_lines()
-        elif self.fixed_codes is None:
+        elif self.fixed_codes is None and self.top == "bucina":
             lines.append("xsequencer clk en qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 "
                          "bankin4 bankin3 bankin2 bankin1 bankin0 qon qcode4 qcode3 qcode2 qcode1 qcode0 "
                          "bank4 bank3 bank2 bank1 bank0 ready vddd 0 sequencer")
+        elif self.fixed_codes is None:
+            lines += ["xsequencer clk en modein qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 "
+                      "qtrimw4 qtrimw3 qtrimw2 qtrimw1 qtrimw0 bankin4 bankin3 bankin2 bankin1 bankin0",
+                      "+ qon qcode4 qcode3 qcode2 qcode1 qcode0 bank4 bank3 bank2 bank1 bank0 mode ready "
+                      "vddd 0 sequencer_dual"]
         else:
             qcode, bank = self.fixed_codes
             lines.append(f"vqon qon 0 dc {vdd}")
+            if "mode" in TOPS[self.top]:
+                lines.append(f"vmode mode 0 dc {vdd if self.mode else 0}")
             for name, word in (("qcode", qcode), ("bank", bank)):
                 for bit in range(4, -1, -1):
                     lines.append(f"v{name}{bit} {name}{bit} 0 dc {vdd if (word >> bit) & 1 else 0}")
 
-        lines += ["xdut pad rfout iref en qon qcode4 qcode3 qcode2 qcode1 qcode0",
-                  "+ bank4 bank3 bank2 bank1 bank0 vdd 0 bucina"]
+        lines += [" ".join(["xdut pad rfout iref en", *TOPS[self.top], "qon qcode4 qcode3 qcode2 qcode1 qcode0"]),
+                  f"+ bank4 bank3 bank2 bank1 bank0 vdd 0 {self.top}"]
 
         # differential kicks into the tank
         if self.kicks:
@@ -304,7 +355,7 @@ class Wake:
             f"wrdata {name}.txt {' '.join(self.saves)}",
             ".endc",
         ])
-        ngspice.run(ngspice.deck(body, title=f"{name} wake-up transient"), folder, name, timeout=3000)
+        ngspice.run(ngspice.deck(body, title=f"{name} wake-up transient", top=self.top), folder, name, timeout=3000)
         return unique_times(ngspice.read_table(table))
 
 

@@ -8,15 +8,15 @@
 * 0.13 um (3.7 nA/um).
 .subckt seqpower en ens vddd vdds vss
 + qon_in qcode4_in qcode3_in qcode2_in qcode1_in qcode0_in
-+ bank4_in bank3_in bank2_in bank1_in bank0_in ready_in
-+ qon qcode4 qcode3 qcode2 qcode1 qcode0 bank4 bank3 bank2 bank1 bank0 ready
++ bank4_in bank3_in bank2_in bank1_in bank0_in mode_in ready_in
++ qon qcode4 qcode3 qcode2 qcode1 qcode0 bank4 bank3 bank2 bank1 bank0 mode ready
 
 * ------------------------------------------------------------------------------
 * Header
 * ------------------------------------------------------------------------------
 * EN inverted drives the header's gate and the ENS gate below.
 * The header's width is set at two ends. At slow its 58 ohm carries the
-* running cells' 85 uA mean with 5 mV lost, and at fast it leaks 0.11 uA, a
+* running cells' 127 uA mean with 7 mV lost, and at fast it leaks 0.11 uA, a
 * third of its share. A wider header would not lower the edge droop, which
 * the MIM sets.
 xenbp    enb      en       vddd     vddd  sg13_lv_pmos  w=1u     l=0.13u  ng=1   $ header off in 0.3 ns
@@ -24,8 +24,8 @@ xenbn    enb      en       vss      vss   sg13_lv_nmos  w=0.5u   l=0.13u  ng=1  
 xheader  vdds     enb      vddd     vddd  sg13_lv_pmos  w=64u    l=0.2u   ng=16  $ 58 ohm at slow, 0.11 uA off at fast
 
 * decoupling
-* Each clock edge draws about 0.5 pC from VDDS within 0.3 ns, faster than the
-* header can follow, so the MIM holds the edge droop to 24 mV at slow.
+* Each clock edge draws about 0.7 pC from VDDS within 0.3 ns, faster than the
+* header can follow, so the MIM holds the edge droop to 33 mV at slow.
 xdecap1  vdds     vss      cap_cmim  w=58u  l=58u                               $ 5.05 pF, under the 8 pF of one cell
 xdecap2  vdds     vss      cap_cmim  w=58u  l=58u                               $ repeated, 20.2 pF in all
 xdecap3  vdds     vss      cap_cmim  w=58u  l=58u
@@ -49,10 +49,10 @@ xcdelay  late     vss      cap_cmim  w=10u  l=10u                               
 
 * ENS, a NOR of the late sense and EN inverted, so ENS falls with EN at once
 xnorpl   normid   late     vddd     vddd  sg13_lv_pmos  w=2u     l=0.2u   ng=1   $ series pair, 4 nA stacked leakage
-xnorpe   ens      enb      normid   vddd  sg13_lv_pmos  w=2u     l=0.2u   ng=1   $ drives the EN pin and twelve gates
+xnorpe   ens      enb      normid   vddd  sg13_lv_pmos  w=2u     l=0.2u   ng=1   $ drives the EN pin and thirteen gates
 xnornl   ens      late     vss      vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1
 xnorne   ens      enb      vss      vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1   $ ENS low 0.1 ns after EN
-xensbp   ensb     ens      vddd     vddd  sg13_lv_pmos  w=2u     l=0.13u  ng=1   $ drives 24 clamp gates
+xensbp   ensb     ens      vddd     vddd  sg13_lv_pmos  w=2u     l=0.13u  ng=1   $ drives 26 clamp gates
 xensbn   ensb     ens      vss      vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1   $ off in power-down, 3.7 nA
 
 * ------------------------------------------------------------------------------
@@ -62,7 +62,7 @@ xensbn   ensb     ens      vss      vss   sg13_lv_nmos  w=1u     l=0.13u  ng=1  
 * ENS is high, and an NMOS that holds the core's side low while ENS is low.
 * The gate parts the core's input from an output that the unpowered
 * sequencer leaves floating, so no gate input sees a middle level. All
-* twelve are the same, so the QCODE bits keep their edges matched.
+* thirteen are the same, so the QCODE bits keep their edges matched.
 
 xqonn       qon      ens    qon_in     vss   sg13_lv_nmos  w=1u    l=0.13u  ng=1  $ 1.5 kohm with the PMOS, 20 ps into the qdac's first stage
 xqonp       qon      ensb   qon_in     vddd  sg13_lv_pmos  w=2u    l=0.13u  ng=1  $ off in power-down with both sides low
@@ -107,6 +107,10 @@ xbank1hold  bank1    ensb   vss        vss   sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 xbank0n     bank0    ens    bank0_in   vss   sg13_lv_nmos  w=1u    l=0.13u  ng=1
 xbank0p     bank0    ensb   bank0_in   vddd  sg13_lv_pmos  w=2u    l=0.13u  ng=1
 xbank0hold  bank0    ensb   vss        vss   sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
+
+xmoden      mode     ens    mode_in    vss   sg13_lv_nmos  w=1u    l=0.13u  ng=1  $ NB mode in power-down, as the RTL resets it
+xmodep      mode     ensb   mode_in    vddd  sg13_lv_pmos  w=2u    l=0.13u  ng=1
+xmodehold   mode     ensb   vss        vss   sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 
 xreadyn     ready    ens    ready_in   vss   sg13_lv_nmos  w=1u    l=0.13u  ng=1
 xreadyp     ready    ensb   ready_in   vddd  sg13_lv_pmos  w=2u    l=0.13u  ng=1

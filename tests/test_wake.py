@@ -2,6 +2,7 @@
 # test_wake.py  Routed netlist reader and power-down sums
 # ------------------------------------------------------------------------------
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -87,6 +88,93 @@ def test_sequencer_with_a_strange_pin_fails():
         wake.sequencer_instance(pins)
 
 
+def test_sequencer_pins_are_those_of_the_flow():
+    sys.path.insert(0, str(ROOT / "flow"))
+    import netlist
+    assert set(wake.sequencer_pin_nets()) == set(netlist.PORTS)
+
+
+def test_mode_pins_reach_their_nets():
+    nets = wake.sequencer_pin_nets()
+    assert nets["MODEIN"] == "modein" and nets["QTRIMW[2]"] == "qtrimw2" and nets["MODE"] == "mode_cell"
+
+
+def test_clamp_cell_has_a_port_for_each_output():
+    header = [line for line in ngspice.statements(wake.SUPPLY_CELL.read_text())
+              if line.lower().startswith(".subckt seqpower")]
+    ports = header[0].split()[2:]
+    assert ports[-len(wake.SEQUENCER_OUTPUTS):] == list(wake.SEQUENCER_OUTPUTS)
+    assert ports[5:5 + len(wake.SEQUENCER_OUTPUTS)] == [f"{name}_in" for name in wake.SEQUENCER_OUTPUTS]
+
+
+# ------------------------------------------------------------------------------
+# Top levels and words
+# ------------------------------------------------------------------------------
+def deck_line(text, start):
+    return next(line for line in ngspice.statements(text) if line.startswith(start))
+
+
+def test_bucina_ties_the_mode_inputs_low():
+    with pytest.raises(ValueError, match="ties MODEIN and QTRIMW low"):
+        wake.Wake(stop=1e-6, enable_time=0.0, trim=5, bank=3, mode=1)
+    with pytest.raises(ValueError, match="ties MODEIN and QTRIMW low"):
+        wake.Wake(stop=1e-6, enable_time=0.0, trim=5, bank=3, wide_trim=9)
+
+
+def test_bucina_keeps_its_sequencer_and_ports():
+    text = wake.Wake(stop=1e-6, enable_time=0.0, trim=5, bank=3).circuit(1.2, 1.2, 27.0)
+    assert deck_line(text, "xsequencer").split()[-1] == "sequencer"
+    assert deck_line(text, "xdut").split()[4:6] == ["en", "qon"]
+    assert deck_line(text, "xdut").split()[-1] == "bucina"
+    assert "modein" not in text and "qtrimw" not in text
+
+
+def test_routed_sequencer_of_bucina_has_its_mode_inputs_tied_low():
+    cells = wake.GateNetlist(Path("cells.spice"), list(wake.sequencer_pin_nets()), 1)
+    text = wake.Wake(stop=1e-6, enable_time=0.0, trim=5, bank=3, cells=cells).circuit(1.2, 1.2, 27.0)
+    assert deck_line(text, "vmodein ").split()[1:4] == ["modein", "0", "dc"]
+    assert deck_line(text, "vqtrimw3 ").split()[1:4] == ["qtrimw3", "0", "dc"]
+    assert deck_line(text, "vqtrim2 ").split()[2] == "vddcodes"
+
+
+def test_dual_top_takes_mode_after_en():
+    run = wake.Wake(stop=1e-6, enable_time=0.0, trim=5, bank=3, mode=1, wide_trim=9, top="bucina_dual")
+    text = run.circuit(1.2, 1.2, 27.0)
+    assert deck_line(text, "xdut").split()[4:7] == ["en", "mode", "qon"]
+    assert deck_line(text, "xdut").split()[-1] == "bucina_dual"
+    words = deck_line(text, "xsequencer").split()
+    assert words[-1] == "sequencer_dual" and words[3] == "modein" and "mode" in words
+    assert deck_line(text, "vmodein ").split()[2] == "vddcodes"
+    assert deck_line(text, "vqtrimw3 ").split()[2] == "vddcodes"
+    assert deck_line(text, "vqtrimw2 ").split()[2] == "0"
+
+
+def test_fixed_codes_on_the_dual_top_set_mode():
+    run = wake.Wake(stop=1e-6, enable_time=0.0, trim=0, bank=3, mode=1, fixed_codes=(7, 3), top="bucina_dual")
+    assert deck_line(run.circuit(1.2, 1.2, 27.0), "vmode ").split()[1:] == ["mode", "0", "dc", "1.2"]
+
+
+def test_unknown_top_fails():
+    with pytest.raises(ValueError, match="no top level"):
+        wake.Wake(stop=1e-6, enable_time=0.0, trim=5, bank=3, top="bucina_triple")
+
+
+def test_changing_word_steps_each_bit_at_its_times():
+    points = wake.word_points([(0.0, 2), (1e-6, 1), (2e-6, 3)], 0, 1.2, edge=1e-10)
+    assert points == [(0.0, 0.0), (1e-6, 0.0), (1e-6 + 1e-10, 1.2), (2e-6, 1.2), (2e-6 + 1e-10, 1.2)]
+    with pytest.raises(ValueError, match="time 0"):
+        wake.word_points([(1e-9, 2)], 0, 1.2)
+    with pytest.raises(ValueError, match="time order"):
+        wake.word_points([(0.0, 2), (2e-6, 1), (1e-6, 3)], 0, 1.2)
+
+
+def test_changing_mode_word_is_a_source_from_vss():
+    run = wake.Wake(stop=3e-6, enable_time=0.0, trim=5, bank=3, mode=[(0.0, 0), (1e-6, 1)], wide_trim=9,
+                    top="bucina_dual")
+    line = deck_line(run.circuit(1.2, 1.2, 27.0), "vmodein ")
+    assert line.split()[1:3] == ["modein", "0"] and "pwl(" in line
+
+
 # ------------------------------------------------------------------------------
 # Power-down sums
 # ------------------------------------------------------------------------------
@@ -137,3 +225,14 @@ def test_a_short_or_sparse_run_fails():
         pd.window_means(steady_table(250e-9, 60, VALUES), 250e-9)
     with pytest.raises(ngspice.SimulationError):
         pd.window_means(steady_table(200e-9, 2000, VALUES), 250e-9)
+
+
+def test_power_down_holds_every_free_input_high():
+    cells = wake.GateNetlist(Path("cells.spice"), list(wake.sequencer_pin_nets()), 1)
+    for top, words in pd.INPUTS.items():
+        text = wake.Wake(stop=1e-6, enable_time=2e-6, top=top, cells=cells, **words).circuit(1.2, 1.2, 27.0)
+        sources = [line.split() for line in ngspice.statements(text)
+                   if line.startswith(("vqtrim", "vbankin", "vmodein"))]
+        tied = {words[1] for words in sources if words[2] == "0"}
+        assert len(sources) == 16
+        assert tied == (set() if top == "bucina_dual" else {"modein", *(f"qtrimw{bit}" for bit in range(5))})

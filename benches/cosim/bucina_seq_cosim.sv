@@ -6,11 +6,14 @@
 module bucina_seq_cosim (
     input  logic       CLK,
     input  logic       EN,
+    input  logic       MODEIN,
     input  logic [4:0] QTRIM,
+    input  logic [4:0] QTRIMW,
     input  logic [4:0] BANKIN,
     output logic       QON,
     output logic [4:0] QCODE,
     output logic [4:0] BANK,
+    output logic       MODE,
     output logic       READY
 );
 
@@ -27,11 +30,14 @@ module bucina_seq_cosim (
     bucina_seq core (
         .CLK    (CLK),
         .EN     (enable),
+        .MODEIN (MODEIN),
         .QTRIM  (QTRIM),
+        .QTRIMW (QTRIMW),
         .BANKIN (BANKIN),
         .QON    (QON),
         .QCODE  (QCODE),
         .BANK   (BANK),
+        .MODE   (MODE),
         .READY  (READY)
     );
 
