@@ -81,9 +81,11 @@ def reference_bench(ens_time, samples):
              "module seqpower_reference;",
              "    logic       CLK = 1'b0;",
              "    logic       EN;",
+             "    logic       MODEIN = 1'b0;",
              f"    logic [4:0] QTRIM  = 5'd{TRIM};",
+             "    logic [4:0] QTRIMW = 5'd0;",
              f"    logic [4:0] BANKIN = 5'd{BANK};",
-             "    logic       QON, READY;",
+             "    logic       QON, MODE, READY;",
              "    logic [4:0] QCODE, BANK;",
              "    bucina_seq sequencer (.*);",
              "    initial begin"]
