@@ -16,7 +16,7 @@ from bucina import measure, ngspice, trim, wake                        # noqa: E
 # ------------------------------------------------------------------------------
 SPACING     = 2e6               # each tone from the centre
 WINDOW      = 500e-9            # two beat periods, and every tone a whole number of cycles
-SETTLE      = 100e-9            # coupling capacitors and tank settled
+SETTLE      = 550e-9            # gain still settling at slow after 150 ns
 LEVELS_DBM  = (-52.0, -46.0)    # per tone, available from 50 ohm; at -40 the IM3 slope fell to 2.7 at tt
 STEP        = "4p"
 CHECK_STEP  = "2p"              # the step study, run at one corner
