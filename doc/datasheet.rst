@@ -131,7 +131,8 @@ the tt figure, and min and max are the extremes over the corners. Every bench si
 whole circuit in ngspice with the core as extracted from its layout (capacitance only,
 fingers merged) and the LNA, buffer and bias as schematics, which signoff labels "met on the
 schematic". The model rows come from the Verilog-A model, whose parameters the same bench takes
-from those blocks.
+from those blocks, and are those of ``signoff sim signoff/bucina.toml model`` run at each
+corner after the tail fit of design note 31.
 
 .. list-table::
    :header-rows: 1
@@ -230,23 +231,23 @@ from those blocks.
      - extracted core and routed cells, ``pd``
    * - Input 1 dB compression
      - 5250 MHz setting, available power
-     - -34.0
-     - -34.0
-     - -31.6
+     - -33.9
+     - -33.9
+     - -31.5
      - dBm
      - model, ``model``
    * - IIP3
      - 5250 MHz setting, tones at fc +/- 2 MHz
-     - -24.9
-     - -24.9
-     - -22.4
+     - -24.8
+     - -24.8
+     - -22.3
      - dBm
      - model, ``model``
    * - Model gain error
      - each response at its own centre, worst of three channels
      -
+     - 0.02
      - 0.04
-     - 0.44
      - dB
      - model against extracted core, ``model``
 
@@ -376,9 +377,9 @@ the kit's current-density rule, and the table with every line's width and margin
 ===================
 
 ``make bank`` trims every bank code at its own Q-40 code on the whole circuit with the
-extracted core, at the four corners, and plots the centre against the bank code. The run below
-was made on the core as extracted before its metal was widened (design note 21), which moved
-the span at tt by 5 and 8 MHz, and it was not repeated after that change.
+extracted core, at the four corners, and plots the centre against the bank code. The plot and
+the table below come from ``make bank`` on the widened core of design note 21, run with two
+workers (``BLOCK_WORKERS=2``).
 
 .. image:: figures/bank_centre.png
 
@@ -394,20 +395,20 @@ step is its size over the LSB, less one.
      - LSB (MHz)
      - Largest DNL (LSB)
    * - tt
-     - 28.3
-     - 25.7
+     - 28.2
+     - 25.6
      - 0.11
    * - slow
-     - 32.1
-     - 28.2
-     - 0.14
+     - 32.0
+     - 28.5
+     - 0.13
    * - slow_hot
-     - 31.8
-     - 28.7
+     - 31.7
+     - 28.6
      - 0.11
    * - fast
-     - 26.0
-     - 23.0
+     - 25.9
+     - 22.9
      - 0.13
 
 At tt the budget is met. At slow and slow_hot the band lies in the upper half of the bank's
@@ -424,9 +425,11 @@ the code below onset, with the onset code dotted.
 ============
 
 ``make crossings`` ran the shortest bench of each block once at the four crossings of the
-specification's ranges: the ``margin`` bench of the whole circuit with the extracted core,
-and the block decks of the LNA, bias, buffer and tail DAC. The table gives the main figures of
-that run, which was made before the core's metal was widened and was not repeated.
+specification's ranges: the ``margin`` bench of the whole circuit with the widened extracted
+core, and the block decks of the LNA, bias and buffer. The tail DAC's block deck ran at the
+same crossings from ``python3 tools/blocks.py qdac crossings``, since the make target leaves
+it out. The table gives the main figures of those two runs, made with two workers
+(``BLOCK_WORKERS=2``) and one.
 
 .. list-table::
    :header-rows: 1
@@ -468,9 +471,9 @@ that run, which was made before the core's metal was widened and was not repeate
      - 0.00002
      - 0.30
    * - tail DAC down skew, bit 0 to bit 4 (ps)
-     - 72
+     - 70
      - 51
-     - 109
+     - 98
      - 54
 
 Every block worked at every crossing. The buffer's gain into the mixer load falls to -0.3 dB
@@ -617,7 +620,7 @@ below in uA, with the plan's budget at fast.
      - 0.541
      - 0.537
      - 0.727
-     - none
+     - 0.8
    * - code inputs
      - 0.000
      - 0.000
@@ -629,13 +632,14 @@ below in uA, with the plan's budget at fast.
      - 0.837
      - 0.886
      - 2.562
-     - 2.5
+     - 3.3
 
 The clock buffer stands for the chip's clock driver and is counted because it sits on vdd_dig.
-The plan's budget of 2.5 uA at fast has no share for it, so the figure at fast is over that
-budget though half the limit, and every share that the budget sets is met. ``make pdstep``
-reran fast with the run doubled and with the step halved, and the figure moved by +0.010 % and
--0.169 %.
+The figure at fast, 2.56 uA, is within the plan's budget of 3.3 uA, which gives that buffer
+0.8 uA, and every share of the budget is met. A rerun of ``pd`` alone at fast
+(``signoff sim signoff/bucina.toml pd --corner fast``) on the committed sequencer, routed again
+by ``make flow``, gave the same 2.562 uA. ``make pdstep`` reran fast with the run doubled and
+with the step halved, and the figure moved by +0.010 % and -0.169 %.
 
 9.2 Supply switch
 -----------------
@@ -722,7 +726,10 @@ included. ``make model`` compiles it with OpenVAF into ``build/models/bucina.osd
 
 The ``model`` bench takes the parameters at each corner from its own runs of the LNA with its
 coils and the pad ESD, the buffer into the mixer load, the extracted core against bank and Q
-code, and the pair's DC curve. The main parameters of the CI run are listed below.
+code, and the pair's DC curve. The tail DAC's current at all 32 codes is fitted as
+L/(1 + k L), where L is the fixed leg plus the bits that are on, so that the model's legs are
+taken before the DAC's compression (design note 31). The main parameters of the runs of
+``signoff sim signoff/bucina.toml model`` at each corner are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -774,35 +781,42 @@ code, and the pair's DC curve. The main parameters of the CI run are listed belo
      - 318, 10.3
      - 318, 8.5
    * - fixed leg, bit 4 (mA)
-     - 1.21, 2.29
-     - 1.60, 3.03
-     - 1.37, 2.48
-     - 0.87, 1.64
+     - 1.22, 2.34
+     - 1.61, 3.09
+     - 1.40, 2.74
+     - 0.88, 1.69
+   * - tail compression k (1/A), fit only
+     - 4.8
+     - 3.3
+     - 18.5
+     - 8.0
    * - G_pair fit a, b, c
-     - 0.041, 1.98, -10.5
-     - 0.038, 1.66, -8.0
-     - 0.040, 1.83, -10.8
-     - 0.052, 2.18, -13.5
+     - 0.042, 1.96, -10.7
+     - 0.039, 1.64, -8.1
+     - 0.044, 1.67, -10.5
+     - 0.053, 2.15, -13.8
    * - A and g3 per ampere of tail
-     - 0.641, 1.21
-     - 0.631, 0.48
-     - 0.646, 0.52
-     - 0.638, 3.35
+     - 0.634, 1.20
+     - 0.623, 0.48
+     - 0.606, 0.49
+     - 0.632, 3.32
    * - tail time constant (ps)
      - 88
      - 64
      - 145
      - 144
 
-The fit of G_pair takes the tail current I in amperes and gives siemens. The model's own
-defaults are the tt column.
+The fit of G_pair takes the model's tail current L in amperes and gives siemens. The model's
+own defaults are the tt column, except the tail legs, G_pair, A and g3, which hold the tt
+figures from before the tail fit. The bench sets every parameter that it extracts.
 
 10.3 Agreement with the transistors
 -----------------------------------
 
 At each corner the ``model`` bench trims the transistors to the three channel settings and
 runs the model at the same bank and Q codes. Each response is read at its own centre. The
-largest errors over the three settings in the CI run are listed below.
+largest errors over the three settings in the runs of ``signoff sim signoff/bucina.toml model``
+are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -814,33 +828,34 @@ largest errors over the three settings in the CI run are listed below.
      - slow_hot
      - fast
    * - gain error at centre (dB), limit 1
+     - 0.021
      - 0.043
-     - 0.040
-     - 0.437
-     - 0.054
+     - 0.009
+     - 0.020
    * - centre error (MHz)
      - 0.86
      - 0.91
-     - 0.98
-     - 0.89
+     - 0.99
+     - 0.91
    * - Q error (%)
+     - 1.2
      - 1.4
-     - 1.4
-     - 5.8
-     - 1.4
+     - 0.8
+     - 1.0
    * - model's gain, lowest channel (dB), limit 10
-     - 27.14
-     - 24.81
-     - 25.28
-     - 28.40
+     - 27.11
+     - 24.80
+     - 25.11
+     - 28.35
    * - wake-up failures, limit 0
      - 0
      - 0
      - 0
      - 0
 
-The Q error at slow_hot is largest at the 5170 MHz setting, whose Q code lies far below its
-onset. G_pair is taken at bank code 0 and used at every bank code, which may explain it.
+Before the tail fit, the model's Q read 5.8 % and its gain 0.44 dB high at slow_hot, because a
+plain sum of the tail DAC's bits overstated the tail current at the high Q codes that
+slow_hot needs (design note 31). The model's Q still reads about 1 % high at every corner.
 
 10.4 Compression and intercept
 ------------------------------
@@ -848,10 +863,12 @@ onset. G_pair is taken at bank code 0 and used at every bank code, which may exp
 The model's 1 dB compression point comes from a staircase of input levels at the 5250 MHz
 setting, and its IIP3 from two tones at fc +/- 2 MHz at two levels 6 dB apart, below the
 compression point by 15 dB or more, with an IM3 slope within 0.3 of 3 over a whole number of
-beat periods. ``make twotone`` ran the same two-tone test on the transistors with the extracted
-core at -52 and -46 dBm a tone, over a 500 ns window of two beat periods at a 4 ps step. At tt
-a 2 ps step moved IM3 by 0.33 dB. Both are given below, input levels as available power from
-50 ohm.
+beat periods. ``make twotone`` (tt, slow_hot and fast) and
+``python3 tools/blocks.py twotone slow --extracted`` ran the same two-tone test on the
+transistors with the extracted core at -52 and -46 dBm a tone, over a 500 ns window of two beat
+periods after a lead of 550 ns, at a 4 ps step. At slow a lead of 150 ns left the gain still settling, so every corner takes the
+longer lead. At tt a 2 ps step moved IM3 by 0.33 dB. Both are given below, input levels as
+available power from 50 ohm.
 
 .. list-table::
    :header-rows: 1
@@ -863,27 +880,27 @@ a 2 ps step moved IM3 by 0.33 dB. Both are given below, input levels as availabl
      - slow_hot
      - fast
    * - model, input 1 dB compression (dBm)
-     - -34.0
+     - -33.9
      - -31.6
-     - -31.9
-     - -32.3
+     - -31.5
+     - -32.2
    * - model, IIP3 (dBm)
-     - -24.9
+     - -24.8
      - -22.4
-     - -22.7
-     - -23.2
+     - -22.3
+     - -23.1
    * - transistors, IIP3 (dBm)
      - -23.4
-     - not run
+     - -21.1
      - -21.1
      - -22.2
    * - transistors, IM3 slope
      - 2.91
-     - not run
+     - 2.95
      - 2.97
      - 2.95
 
-The model reads 1.0 to 1.7 dB below the transistors, so the ``iip3`` row judged on the model is
+The model reads 0.9 to 1.4 dB below the transistors, so the ``iip3`` row judged on the model is
 the more cautious figure. The model's pair follows its DC curve, which at 5.25 GHz compresses
 about 23 % more than the pair does.
 
@@ -908,6 +925,5 @@ past onset by ``quiet``, the two sequencer faults by its bench, and the buffer's
 cut to 2 um by the ``model`` bench's gain row.
 
 Some checks were not made. The noise figure is from ``.noise`` on the small-signal circuit.
-The extraction is capacitance only. The two-tone run of the transistors was not made at slow.
-The bank and crossing runs predate the widened core. The dual-mode notch variant is not
-started, and it stands in ``signoff/pending``.
+The extraction is capacitance only. The dual-mode notch variant is not started, and it stands
+in ``signoff/pending``.

@@ -34,7 +34,9 @@ which ended `SIGNOFF PASS`. The tune, margin, startup, quiet and pd benches made
 on the whole circuit, with the resonator core as extracted from its drawn layout (capacitance
 only) and the LNA, buffer and bias as transistor-level schematics. The pd bench adds the
 routed sequencer at transistor level behind its supply header. The model rows come from the
-Verilog-A model, whose parameters the model bench takes from those blocks at each corner.
+Verilog-A model, whose parameters the model bench takes from those blocks at each corner, and
+are those of `signoff sim signoff/bucina.toml model` at each corner after the tail fit of note
+31 in `doc/design_notes.rst`.
 Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), slow_hot (ss, 1.08 V,
 105 C, wcs passives) and fast (ff, 1.32 V, 105 C, bcs passives).
 
@@ -52,9 +54,9 @@ Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), slow_hot (
 | power-down current with the sequencer's cells (uA) | at most 5 | 0.95 | 0.84 | 0.89 | 2.56 |
 | active power at the Q-40 code (mW) | at most 18 | 5.83 | | | |
 | return loss across 5.15 to 5.35 GHz (dB, stretch) | at least 9 | 17.0 | 13.6 | 14.1 | 11.1 |
-| model against transistors, gain at centre (dB) | at most 1 | 0.04 | 0.04 | 0.44 | 0.05 |
-| model's gain, lowest channel (dB) | at least 10 | 27.1 | 24.8 | 25.3 | 28.4 |
-| model's IIP3 at the 5250 MHz setting (dBm, stretch) | at least -25 | -24.9 | -22.4 | -22.7 | -23.2 |
+| model against transistors, gain at centre (dB) | at most 1 | 0.02 | 0.04 | 0.01 | 0.02 |
+| model's gain, lowest channel (dB) | at least 10 | 27.1 | 24.8 | 25.1 | 28.3 |
+| model's IIP3 at the 5250 MHz setting (dBm, stretch) | at least -25 | -24.8 | -22.4 | -22.3 | -23.1 |
 | wake-up failures of the sequencer around the model | at most 0 | 0 | 0 | 0 | 0 |
 
 The mismatch run (30 fixed seeds at tt process and 1.08 V) kept the Q-40 code 6 to 7 codes
@@ -75,10 +77,13 @@ the open tail strap by the core's LVS, a wake-up trimmed past onset by the `quie
 two sequencer faults by its bench, and the buffer's input device cut to 2 um by the model
 bench's gain row. Only the dual-mode notch variant stands in `signoff/pending`.
 
-Two budgets of the plan are exceeded while the limits hold. The gain to MIXIN is 27.1 dB at tt
-and 28.4 dB at fast, over the plan's 25 dB, because at 25 dB the tank's own noise pushed the
-noise figure at slow_hot over 10 dB. The power-down current at fast is 2.56 uA against the
-plan's 2.5 uA, because the budget has no share for the kit buffer that drives CLK (0.73 uA).
+The gain to MIXIN is 27.1 dB at tt and 28.4 dB at fast, over the plan's 25 dB, because at
+25 dB the tank's own noise pushed the noise figure at slow_hot over 10 dB.
+
+The power-down current at fast is 2.56 uA against the plan's budget of 3.3 uA, which includes
+0.8 uA for the kit buffer that drives CLK (0.73 uA measured). A rerun of the pd bench alone at
+fast (`signoff sim signoff/bucina.toml pd --corner fast`) on the committed sequencer, routed
+again by `make flow`, gave the same 2.56 uA.
 
 The cost of CI is given next, as printed by `.ci/run` (user and system time of every process).
 
