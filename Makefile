@@ -65,7 +65,7 @@ blocks:
 	$(PYTHON) tools/blocks.py lna,bias,buffer,qdac tt,slow,slow_hot,fast
 
 crossings: extract
-	$(PYTHON) tools/blocks.py margin,lna,bias,buffer crossings --extracted
+	$(PYTHON) tools/blocks.py margin,lna,bias,buffer,qdac crossings --extracted
 
 dualplot: extract
 	SIGNOFF_NETLIST=build/extracted/core.merged.spice $(PYTHON) tools/dualplot.py
@@ -77,7 +77,7 @@ noise: extract
 	$(PYTHON) tools/blocks.py noise slow_hot --extracted
 
 twotone: extract
-	$(PYTHON) tools/blocks.py twotone tt,fast,slow_hot --extracted
+	$(PYTHON) tools/blocks.py twotone tt,slow,slow_hot,fast --extracted
 
 seqpower: flow extract
 	$(PYTHON) tools/seqpower.py slow

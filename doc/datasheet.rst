@@ -258,7 +258,7 @@ slow_hot are in the design notes. The span of the drawn core is given in section
 sequencer's timing in section 8, and the two-tone run of the transistors beside the model's
 IIP3 in section 10.
 
-The gain stays above the plan's budget of 25 dB at tt and fast, because at 25 dB the tank's
+The gain is held near 27 dB, within the plan's budget of 30 dB, because at 25 dB the tank's
 own noise put the noise figure at slow_hot over 10 dB (design note 8).
 
 The response of the three channel settings at tt, from ``make tune`` on the extracted core, is
@@ -807,8 +807,7 @@ taken before the DAC's compression (design note 31). The main parameters of the 
      - 144
 
 The fit of G_pair takes the model's tail current L in amperes and gives siemens. The model's
-own defaults are the tt column, except the tail legs, G_pair, A and g3, which hold the tt
-figures from before the tail fit. The bench sets every parameter that it extracts.
+own defaults are the tt column. The bench sets every parameter that it extracts.
 
 10.3 Agreement with the transistors
 -----------------------------------

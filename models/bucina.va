@@ -63,22 +63,22 @@ module bucina(rfin, rfout, iref, en, qon, qcode4, qcode3, qcode2, qcode1, qcode0
     parameter real rb4             = 7;
 
     // tail current of the fixed leg and of each trim bit at the nominal reference
-    parameter real itail_fixed     = 1.21e-3;
-    parameter real itail0          = 0.145e-3;
-    parameter real itail1          = 0.290e-3;
-    parameter real itail2          = 0.579e-3;
-    parameter real itail3          = 1.152e-3;
-    parameter real itail4          = 2.290e-3;
+    parameter real itail_fixed     = 1.221e-3;
+    parameter real itail0          = 0.1467e-3;
+    parameter real itail1          = 0.2934e-3;
+    parameter real itail2          = 0.5868e-3;
+    parameter real itail3          = 1.171e-3;
+    parameter real itail4          = 2.343e-3;
     parameter real tau_tail        = 88e-12;
 
     // pair conductance against tail current, a*sqrt(I) + b*I + c*I^1.5
-    parameter real gpair_root      = 0.041;
-    parameter real gpair_linear    = 1.98;
-    parameter real gpair_power     = -10.5;
+    parameter real gpair_root      = 0.0418;
+    parameter real gpair_linear    = 1.962;
+    parameter real gpair_power     = -10.67;
 
     // pair limit and cubic residual, both per ampere of tail current
-    parameter real apair           = 0.641;
-    parameter real g3pair          = 1.21;
+    parameter real apair           = 0.634;
+    parameter real g3pair          = 1.196;
 
     // buffer
     parameter real av              = 1.87;

@@ -77,8 +77,9 @@ the open tail strap by the core's LVS, a wake-up trimmed past onset by the `quie
 two sequencer faults by its bench, and the buffer's input device cut to 2 um by the model
 bench's gain row. Only the dual-mode notch variant stands in `signoff/pending`.
 
-The gain to MIXIN is 27.1 dB at tt and 28.4 dB at fast, over the plan's 25 dB, because at
-25 dB the tank's own noise pushed the noise figure at slow_hot over 10 dB.
+The gain to MIXIN is 27.1 dB at tt and 28.4 dB at fast, within the plan's budget of 30 dB. It
+is held above 25 dB because at 25 dB the tank's own noise pushed the noise figure at slow_hot
+over 10 dB.
 
 The power-down current at fast is 2.56 uA against the plan's budget of 3.3 uA, which includes
 0.8 uA for the kit buffer that drives CLK (0.73 uA measured). A rerun of the pd bench alone at
