@@ -491,7 +491,9 @@ place of the filter.
 ``make flow`` runs the stock OpenROAD flow on ``rtl/bucina_seq.sv`` for the kit's standard
 cells, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty both repaired, a clock
 of 15.625 ns, a hold margin of 0.10 ns and fill cells without decaps. ``flow/fill.py`` then
-fills every layer to the kit's filler rules. The routed block is shown below without its fill.
+fills every layer to the kit's filler rules. The kit's own KLayout filler fills only inside a
+seal ring and leaves a block as it is (design note 32). The routed block is shown below without
+its fill.
 
 .. image:: figures/sequencer_routed.png
 
@@ -507,26 +509,26 @@ the kit's KLayout deck with density on the filled GDS. Its figures are listed be
      - slow
      - fast
    * - worst setup slack (ns)
-     - 2.70
-     - 2.95
+     - 2.68
+     - 2.94
    * - worst hold slack (ns)
      - 0.34
      - 0.11
    * - cells, of which flip-flops
-     - 299, 48
+     - 432, 70
      -
    * - cell area (um2)
-     - 4817
+     - 6895
      -
    * - block (um)
-     - 98.8 by 98.8
+     - 115.0 by 115.0
      -
    * - violations, router and KLayout deck
      - 0 and 0
      -
 
-Synthesis gives 239 cells. The flow adds 21 hold delay cells, 9 clock buffers of an H-tree
-over the 48 flip-flops behind the clock gate, and buffers on the ports.
+Synthesis gives 333 cells. The flow adds 33 hold buffers, 17 clock buffers over the 70
+flip-flops behind the clock gate, and buffers on the ports.
 
 8.2 Wake-up timing
 ------------------

@@ -63,8 +63,8 @@ The mismatch run (30 fixed seeds at tt process and 1.08 V) kept the Q-40 code 6 
 below onset at -40 C and 7 to 8 codes at 105 C, against a limit of 2. The sequencer's Icarus
 bench reported 0 failures and 0 unknown outputs.
 
-The sequencer, routed by the stock OpenROAD flow (`make flow`, part of the build), has 299
-cells on a block of 98.8 by 98.8 um. The flow bench found a worst setup slack of 2.70 ns and a
+The sequencer, routed by the stock OpenROAD flow (`make flow`, part of the build), has 432
+cells on a block of 115.0 by 115.0 um. The flow bench found a worst setup slack of 2.68 ns and a
 worst hold slack of 0.11 ns with a 5 % derate at the kit's slow and fast corners, and no
 violation of the router or of the kit's KLayout deck with density.
 
