@@ -84,18 +84,27 @@ The sequencer ``bucina_seq`` drives QON, QCODE and BANK from its own ports, list
    * - EN
      - in
      - enable, clears the outputs at once when low
+   * - MODEIN
+     - in
+     - mode to apply, low for the filter, asynchronous, tied low by ``bucina``
    * - QTRIM[4:0]
      - in
-     - Q code to reach, asynchronous
+     - Q code to reach with MODE low, asynchronous
+   * - QTRIMW[4:0]
+     - in
+     - Q code to reach with MODE high, asynchronous, tied low by ``bucina``
    * - BANKIN[4:0]
      - in
      - bank code to apply, asynchronous
    * - QON, QCODE[4:0], BANK[4:0]
      - out
      - to the macro
+   * - MODE
+     - out
+     - to ``bucina_dual`` (section 11), left open by ``bucina``
    * - READY
      - out
-     - high once QCODE has reached QTRIM after a wake-up
+     - high once QCODE has reached the trim word of its mode after a wake-up
 
 3. Operation
 ============
@@ -112,6 +121,12 @@ cycle to QTRIM, and READY rises. Later QTRIM changes are followed by one code a 
 BANKIN is applied only after QCODE has ramped down to 0, and QCODE then ramps back up. QTRIM
 and BANKIN each pass a two-flop synchroniser, and a word is used only after two equal
 successive samples. The sequencer gates its own clock while EN is low.
+
+A change of MODEIN is handled like one of BANKIN. QCODE ramps down to 0, MODE is loaded there,
+and QCODE stays at 0 for 8 cycles while the bias of the new mode settles. It then ramps toward
+the trim word of the new mode, QTRIM with MODE low or QTRIMW with MODE high. The word of the
+mode not driven never moves the code, so the host may write MODEIN and the two words in either
+order. MODEIN and QTRIMW pass the same synchronisers as QTRIM and BANKIN.
 
 3.2 Trim
 --------
@@ -575,7 +590,8 @@ as the RTL.
 
 With EN low the reference is opened, every bias line is pulled to its off rail, and the tail
 DAC and the bank switches are off. The sequencer's cells sit behind a PMOS header that EN low
-turns off, its clock is gated, and a clamp on each output holds QON, QCODE, BANK and READY low.
+turns off, its clock is gated, and a clamp on each of its 13 outputs holds QON, QCODE, BANK,
+MODE and READY low.
 
 The ``pd`` bench simulates the routed gate netlist at transistor level on the kit's
 standard-cell netlists, behind the header, with EN low and the 64 MHz clock driven into CLK by

@@ -692,3 +692,53 @@ that the deck reported for each run, in percent.
 The block is therefore filled by ``flow/fill.py``, which places smaller boxes at the kit's
 filler spacing in several passes and takes Activ and GatPoly into the 6 um margin outside the
 rows. The deck marks nothing on its output. These runs were made on the committed RTL.
+
+33. Wideband cascode in triode at slow_hot
+==========================================
+
+The first ``lnawide`` had a 48 um cascode over the 96 um input device. At slow_hot the PTAT
+bias gives it 5.7 mA, 119 uA/um, and its gate-source voltage of 0.85 V from the 1.08 V supply
+left the input device 0.23 V across it, so the input device left saturation and the WB gain
+over the passbands fell to 5.7 dB at bank code 16. A 96 um cascode gave the input device 0.31 V
+but added so much drain capacitance that the gain at 10.6 GHz fell by 1.6 dB. The cascode is
+now 64 um, which leaves the input device 0.26 V at slow_hot, and the peaking coil went from
+2.5 to 2 nH for the extra drain capacitance.
+
+34. Wideband buffer rolling off at 10.6 GHz
+===========================================
+
+With the wideband input device of ``bufferdual`` as wide as the narrow one (30 um, 2 mA) and
+the shared load at 188 ohm with 2 nH, the gain from WD to MIXIN fell from 3.6 dB at 2.5 GHz to
+-2.0 dB at 10.5 GHz at slow_hot. The wideband device is now 40 um at 2.7 mA, and the load 120
+ohm with 2.5 nH. The narrowband gain falls by about 4 dB with the lower load and keeps a wide
+margin to its 10 dB limit.
+
+35. Wideband match limited by the pad capacitance
+=================================================
+
+With the WB input stage on RFIN directly, the return loss reached only 10.2 dB at 10.6 GHz at
+slow_hot, where the pad, the ESD pair and the gate branch look like 50 ohm in parallel with
+about 180 fF. A 0.3 nH coil between RFIN and the wideband stage absorbs part of that
+capacitance, and the lowest return loss over 3.1 to 10.6 GHz rose to 11.3 dB at tt and 15.1 dB
+at slow_hot, now at 3.1 GHz.
+
+36. Notch shift from the notch winding
+======================================
+
+Without ``modecap`` the WB notch sat 2.5 % (bank code 31) to 3.6 % (bank code 0) above the NB
+centre of the same bank code at tt, less than the 5 to 7 % estimated for the plan, but bank
+code 31 still put the notch at 4937 MHz, above the 4.9 GHz that the span needs. Two 170 fF
+strips put the span at 4840 to 5605 MHz, 5 MHz inside its upper limit. Strips of 130 fF centre
+it, at 4860 to 5650 MHz.
+
+37. Wideband noise figure over 10 dB
+====================================
+
+With the shunt termination at 60 ohm the noise figure over the passbands reached 10.4 dB at
+6.0 GHz at tt. The noise run at that frequency put a third of the output noise in the input
+device, an eighth in its load, and nearly a third in the tank (the secondary's loss and the
+pair), which the notch winding couples into the device's source on the notch's skirt. The
+rest of the input network, Lg to the grounded gate and the device's own input, already
+loads RFIN, and the termination could rise to 105 ohm. That gives the gate 10 % more of the
+source's voltage and the termination less noise of its own, and the noise figure fell to 9.3
+dB at tt with the lowest return loss at 13.1 dB.
