@@ -700,7 +700,7 @@ The first ``lnawide`` had a 48 um cascode over the 96 um input device. At slow_h
 bias gives it 5.7 mA, 119 uA/um, and its gate-source voltage of 0.85 V from the 1.08 V supply
 left the input device 0.23 V across it, so the input device left saturation and the WB gain
 over the passbands fell to 5.7 dB at bank code 16. A 96 um cascode gave the input device 0.31 V
-but added so much drain capacitance that the gain at 10.6 GHz fell by 1.6 dB. The cascode is
+but added so much drain capacitance that the gain at 10.5 GHz fell by 1.6 dB at slow_hot. The cascode is
 now 64 um, which leaves the input device 0.26 V at slow_hot, and the peaking coil went from
 2.5 to 2 nH for the extra drain capacitance.
 
