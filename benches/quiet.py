@@ -13,8 +13,46 @@ from bucina import measure, ngspice, trim, wake                        # noqa: E
 SUPPLY_RAMP   = 100e-9
 ENABLE_TIME   = 300e-9
 STOP          = 1.2e-6
+QON_TOLERANCE = 2e-9
 
 
+# ------------------------------------------------------------------------------
+# Shared with the mode-change bench
+# ------------------------------------------------------------------------------
+def positive_control(folder, setting, bench="quiet", top="bucina", mode=trim.NARROW):
+    """Code and amplitude of a run two codes past onset, which must grow for the bench to count."""
+    code = setting.onset + wake.CONTROL_CODES
+    if code > trim.CODES - 1:
+        raise SystemExit(f"{bench}: onset {setting.onset} leaves no code two past it for the control")
+    control = wake.Wake(stop=wake.CONTROL_STOP, enable_time=0.0, trim=0, bank=setting.bank, top=top,
+                        mode=mode, fixed_codes=(code, setting.bank), kicks=[20e-9])
+    table = control.run(folder, "control")
+    mids, amplitudes = measure.cycle_amplitudes(table["time"], table["v(mixin)"], setting.point.centre)
+    grown = amplitudes[mids >= wake.CONTROL_STOP - 50e-9].max()
+    if grown <= wake.CONTROL_LEVEL:
+        raise SystemExit(f"{bench}: the positive control at code {code} reached {grown * 1e3:.3f} mV "
+                         "and did not grow, so the run cannot see an oscillation")
+    return code, grown
+
+
+def check_qon(time, qon, start, bench="quiet"):
+    """Stop the bench unless QON rises at the clock edge that the kicks were placed from."""
+    rise = np.nonzero(qon >= 0.5 * ngspice.corner_value("vdd", 1.2))[0]
+    if len(rise) == 0 or abs(time[rise[0]] - start) > QON_TOLERANCE:
+        raise SystemExit(f"{bench}: QON did not rise at the expected clock edge, so the kicks are misplaced")
+
+
+def idle_peaks(time, mixin, frequency, kicks, stop):
+    """Largest carrier-cycle amplitude at MIXIN in each window after a kick."""
+    # Amplitude per carrier cycle, so that the slow settling of the bias after
+    # QON does not read as an oscillation.
+    mids, amplitudes = measure.cycle_amplitudes(time, mixin, frequency)
+    return [amplitudes[(mids >= low) & (mids < high)].max() for low, high in wake.windows(kicks, stop)]
+
+
+# ------------------------------------------------------------------------------
+# Power-up bench
+# ------------------------------------------------------------------------------
 def main():
     folder = ngspice.work_folder("quiet")
 
@@ -25,17 +63,8 @@ def main():
     print(f"setting bank {setting.bank} qcode {setting.qcode} onset {setting.onset}")
 
     # positive control: the pair past onset must be seen to grow
-    control_code = setting.onset + wake.CONTROL_CODES
-    if control_code > trim.CODES - 1:
-        raise SystemExit(f"quiet: onset {setting.onset} leaves no code two past it for the control")
-    control = wake.Wake(stop=wake.CONTROL_STOP, enable_time=0.0, trim=0, bank=setting.bank,
-                        fixed_codes=(control_code, setting.bank), kicks=[20e-9])
-    table = control.run(folder, "control")
-    mids, amplitudes = measure.cycle_amplitudes(table["time"], table["v(mixin)"], setting.point.centre)
-    grown = amplitudes[mids >= wake.CONTROL_STOP - 50e-9].max()
+    control_code, grown = positive_control(folder, setting)
     print(f"control at code {control_code}: {grown * 1e3:.3f} mV in the last 50 ns")
-    if grown <= wake.CONTROL_LEVEL:
-        raise SystemExit("quiet: the positive control did not grow, so the run cannot see an oscillation")
 
     # power-up with kicks through the whole wake-up
     start = wake.qon_time(ENABLE_TIME)
@@ -45,14 +74,8 @@ def main():
     table = run.run(folder, "quiet")
     time = table["time"]
 
-    rise = np.nonzero(table["v(qon)"] >= 0.5 * ngspice.corner_value("vdd", 1.2))[0]
-    if len(rise) == 0 or abs(time[rise[0]] - start) > 2e-9:
-        raise SystemExit("quiet: QON did not rise at the expected clock edge, so the kicks are misplaced")
-
-    # Amplitude per carrier cycle, so that the slow settling of the bias after
-    # QON does not read as an oscillation.
-    mids, amplitudes = measure.cycle_amplitudes(time, table["v(mixin)"], setting.point.centre)
-    peaks = [amplitudes[(mids >= low) & (mids < high)].max() for low, high in wake.windows(kicks, STOP)]
+    check_qon(time, table["v(qon)"], start)
+    peaks = idle_peaks(time, table["v(mixin)"], setting.point.centre, kicks, STOP)
     print("window peaks (mV): " + " ".join(f"{peak * 1e3:.4f}" for peak in peaks))
     print(f"idle_osc_mv = {max(peaks) * 1e3:.4f}")
 
