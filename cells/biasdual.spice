@@ -46,7 +46,7 @@ xmpbufa   bufleg  vbp    vdd    vdd  sg13_lv_pmos  w=24u   l=0.5u  ng=8  $ with 
 xmpbufb   bufleg  vbp    vdd    vdd  sg13_lv_pmos  w=24u   l=0.5u  ng=8
 xspbuf    vbb     nbselb bufleg vdd  sg13_lv_pmos  w=4u    l=0.13u       $ leg switch
 xmlna     vbl     vbl    vss    vss  sg13_lv_nmos  w=4u    l=0.13u ng=2  $ gm/ID 12, 12.5 uA/um, 1/8 of the LNA input device
-xmbuf     vbb     vbb    vss    vss  sg13_lv_nmos  w=1.5u  l=0.13u ng=1  $ gm/ID 6.8, 66 uA/um, 1/20 of the buffer input device
+xmbuf     vbb     vbb    vss    vss  sg13_lv_nmos  w=1.14u l=0.13u ng=1  $ 1/27 of the buffer input device, the same current as in WB mode
 
 * ------------------------------------------------------------------------------
 * Wideband lines
