@@ -562,7 +562,7 @@ one period, set by the clock's phase at ENS.
      - Run
    * - ENS rises after EN, at slow
      -
-     - 11.1
+     - 11.3
      - ``make seqpower``
    * - reset released
      - 2
@@ -681,15 +681,15 @@ the header's off-current at fast from the ``pd`` run.
    * - header off-current at fast, from ``pd`` (uA)
      - 0.11
    * - EN to VDDS within 50 mV (ns)
-     - 8.9
+     - 9.4
    * - EN to ENS (ns)
-     - 11.1
+     - 11.3
    * - largest droop of VDDS while running (mV)
-     - 24.3
+     - 33.1
    * - mean current of the running cells (uA)
-     - 89
+     - 127
    * - output samples that differ from the RTL
-     - 0 of 288
+     - 0 of 312
 
 .. image:: figures/seqpower_wake.png
 
