@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -23,7 +22,7 @@ IDLE_LIMIT   = 1e-3
 SYNC_EDGES   = 3              # synchroniser stages ahead of the first action
 BIAS_CYCLES  = 8              # load of MODE to the first step of the ramp
 SLACK_CYCLES = 1
-ORDERS       = ("before", "after")
+ORDERS       = ("after", "before")   # QTRIMW is first written 1 us after MODEIN
 SAVES        = ("v(mixin)", "v(qon)", "v(mode)",
                 *(f"v(bank{bit})" for bit in range(5)), *(f"v(qcode{bit})" for bit in range(5)))
 
@@ -51,6 +50,7 @@ class Step:
     """One change that the host asks for, with its writes as (clock index, words)."""
 
     name: str
+    order: str
     asked: Words
     writes: list
     end: int
@@ -78,27 +78,30 @@ def mid_cycle(index):
     return wake.clock_edge(index) + wake.CLOCK_PERIOD / 2
 
 
-def plan(order, narrow, wide):
-    """The wake in NB mode, the change to WB mode and the change back, in one write order."""
+def plan(narrow, wide):
+    """The wake in NB mode, then a change to WB mode and back in each write order."""
     start = Words(trim.NARROW, narrow.qcode, 0, narrow.bank)
     to_wide = Words(trim.WIDE, narrow.qcode, wide.qcode, wide.bank)
     to_narrow = replace(to_wide, mode=trim.NARROW, bank=narrow.bank)
 
     qon = int(round((wake.qon_time(ENABLE_TIME) - wake.clock_edge(0)) / wake.CLOCK_PERIOD))
-    steps = [Step("wake", start, [(0, start)], qon + start.code + SLACK_CYCLES)]
-    for name, asked in (("to_wb", to_wide), ("to_nb", to_narrow)):
-        held = steps[-1].asked
-        if order == "before":
-            first = replace(asked, mode=held.mode)
-            gap = settle_cycles(held, first) + KICK_CYCLES
-        else:
-            first = replace(held, mode=asked.mode)
-            gap = GAP_CYCLES
-            if settle_cycles(held, first) > gap:
-                raise SystemExit(f"modechange: MODEIN of {name} does not settle within the gap")
-        index = steps[-1].end
-        end = index + gap + settle_cycles(first, asked)
-        steps.append(Step(name, asked, [(index, first), (index + gap, asked)], end))
+    steps = [Step("wake", "", start, [(0, start)], qon + start.code + SLACK_CYCLES)]
+    for order in ORDERS:
+        for name, asked in (("to_wb", to_wide), ("to_nb", to_narrow)):
+            held = steps[-1].asked
+
+            # BANKIN goes with MODEIN, so that one ramp through code 0 serves both
+            if order == "before":
+                first = replace(asked, mode=held.mode, bank=held.bank)
+                gap = settle_cycles(held, first) + KICK_CYCLES
+            else:
+                first = replace(held, mode=asked.mode, bank=asked.bank)
+                gap = GAP_CYCLES
+                if settle_cycles(held, first) > gap:
+                    raise SystemExit(f"modechange: MODEIN of {name} does not settle within the gap")
+            index = steps[-1].end
+            end = index + gap + settle_cycles(first, asked)
+            steps.append(Step(name, order, asked, [(index, first), (index + gap, asked)], end))
     return qon, steps
 
 
@@ -129,15 +132,15 @@ def outputs(table, time):
     return (bit("qon"), bit("mode"), bank, qcode)
 
 
-def run_order(folder, order, narrow, wide):
-    """Run one write order with kicks, and give its steps with their peaks and final words."""
-    qon, steps = plan(order, narrow, wide)
+def run_changes(folder, narrow, wide):
+    """Run the wake and both write orders with kicks, and give the steps with their peaks and final words."""
+    qon, steps = plan(narrow, wide)
     stop = mid_cycle(steps[-1].end)
     start = wake.clock_edge(qon)
     kicks = wake.kick_times(start, stop)
     run = wake.Wake(stop=stop, enable_time=ENABLE_TIME, top=TOP, kicks=kicks, saves=SAVES,
                     **{name: word_changes(steps, name) for name in ("mode", "trim", "wide_trim", "bank")})
-    table = run.run(folder, order)
+    table = run.run(folder, "modechange")
     time = table["time"]
 
     quiet.check_qon(time, table["v(qon)"], start, "modechange")
@@ -155,9 +158,9 @@ def run_order(folder, order, narrow, wide):
     return steps
 
 
-def report(order, steps):
-    """Print the steps of one order and give its failures."""
-    print(f"order {order}: QTRIMW, QTRIM and BANKIN written {order} MODEIN")
+def report(title, steps):
+    """Print a group of steps and give its failures."""
+    print(title)
     print("step    gap_us  mode_us  end_us  asked qon mode bank qcode  final qon mode bank qcode  "
           "windows  peak_mV")
     failures = 0
@@ -190,18 +193,17 @@ def main():
     # positive control: the pair past NB onset must be seen to grow
     code, grown = quiet.positive_control(folder, narrow, "modechange", top=TOP, mode=trim.NARROW)
 
-    # The two orders run side by side, each in its own folder, since each
-    # compiles the RTL where its deck runs.
-    with ThreadPoolExecutor(max_workers=len(ORDERS)) as pool:
-        jobs = {order: pool.submit(run_order, ngspice.work_folder(f"modechange/{order}"), order, narrow, wide)
-                for order in ORDERS}
-        results = {order: job.result() for order, job in jobs.items()}
+    # One wake serves both write orders, which follow it in one transient.
+    steps = run_changes(folder, narrow, wide)
 
     print(f"NB setting bank {narrow.bank} qcode {narrow.qcode} onset {narrow.onset}, "
           f"WB setting bank {wide.bank} qcode {wide.qcode} onset {wide.onset}, "
           f"NB onset at bank {wide.bank} {narrow_onset_at_wide}")
     print(f"control at code {code}: {grown * 1e3:.3f} mV in the last 50 ns")
-    failures = sum(report(order, results[order]) for order in ORDERS)
+    failures = report("wake in NB mode", steps[:1])
+    for order in ORDERS:
+        failures += report(f"QTRIMW and QTRIM written {order} MODEIN, BANKIN with MODEIN",
+                           [step for step in steps if step.order == order])
 
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

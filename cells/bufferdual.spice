@@ -4,13 +4,13 @@
 .subckt bufferdual inn inw out vbb vbbw vdd vss
 
 * narrowband input, from P
-xcinn     inn    gaten  cap_cmim  w=18u   l=18u                $ 0.49 pF, 10 ns with the gate resistor
-xrgaten   vbb    gaten  vss       rppd    w=0.5u  l=38u        $ 20 kohm, 10 ns with the coupling
+xcinn     inn    gaten  cap_cmim  w=18u   l=18u                $ 0.49 pF, 20 ns with the gate resistor
+xrgaten   vbb    gaten  vss       rppd    w=0.5u  l=76u        $ 40 kohm, 20 ns with the coupling, a gentle handover
 xmn       out    gaten  vss  vss  sg13_lv_nmos  w=30u  l=0.13u  ng=30  $ gm/ID 6.8, 66 uA/um, as the buffer of the filter
 
 * wideband input, from WD
 xcinw     inw    gatew  cap_cmim  w=18u   l=18u                $ 0.49 pF, 2 % of the gate's reactance at 3.1 GHz
-xrgatew   vbbw   gatew  vss       rppd    w=0.5u  l=38u        $ 20 kohm, 10 ns with the coupling
+xrgatew   vbbw   gatew  vss       rppd    w=0.5u  l=76u        $ 40 kohm, 20 ns with the coupling, a gentle handover
 xmw       out    gatew  vss  vss  sg13_lv_nmos  w=40u  l=0.13u  ng=40  $ gm/ID 6.8, 66 uA/um, 2.7 mA for 8 dB at slow_hot
 
 * shared load

@@ -3,11 +3,16 @@
 * ------------------------------------------------------------------------------
 .subckt modeswitch rfg rfin nboff vss
 
+* gate drive
+* The switch gates are driven through 120 kohm, so that a mode change moves
+* them over about 10 ns and kicks neither the tank nor RFOUT.
+xrslow    nboff  slow   vss        rhigh  w=0.5u  l=40u                     $ 120 kohm into about 110 fF of gates
+
 * narrowband gate to ground
-xgate     rfg    nboff  vss   vss  sg13_lv_nmos  w=20u   l=0.13u  ng=10  $ 30 ohm on, against the 1.35 pF DC block
+xgate     rfg    slow   vss   vss  sg13_lv_nmos  w=20u   l=0.13u  ng=10  $ 30 ohm on, against the 1.35 pF DC block
 
 * shunt termination
-xterm     rfin   nboff  tap   vss  sg13_lv_nmos  w=40u   l=0.13u  ng=20  $ 15 ohm on
+xterm     rfin   slow   tap   vss  sg13_lv_nmos  w=40u   l=0.13u  ng=20  $ 15 ohm on
 xrterm    tap    vss    vss        rppd  w=8u  l=2.6u                    $ 90 ohm, 105 ohm with the switch, the rest of the input in parallel
 
 * estimated wire load
