@@ -24,7 +24,7 @@ xwbna     wbselb  en     wbmid  vss  sg13_lv_nmos  w=0.6u  l=0.13u
 xwbnb     wbmid   mode   vss    vss  sg13_lv_nmos  w=0.6u  l=0.13u
 
 * NBOFF drives the mode switch's wide gates
-xnboffp   nboff  wbselb  vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2  $ 40 fF of switch gates in 50 ps
+xnboffp   nboff  wbselb  vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2  $ into the mode switches' gate resistor
 xnboffn   nboff  wbselb  vss   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1
 
 * ------------------------------------------------------------------------------
