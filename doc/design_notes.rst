@@ -742,3 +742,26 @@ rest of the input network, Lg to the grounded gate and the device's own input, a
 loads RFIN, and the termination could rise to 105 ohm. That gives the gate 10 % more of the
 source's voltage and the termination less noise of its own, and the noise figure fell to 9.3
 dB at tt with the lowest return loss at 13.1 dB.
+
+38. RFOUT step at a mode change
+===============================
+
+The first mode-change run counted two failures at tt. RFOUT sat at 0.939 V in NB mode and
+0.860 V in WB mode, because the narrow buffer input drew 2.0 mA and the wide one 2.7 mA from
+the shared 120 ohm load, so MIXIN stepped by about 80 mV at each MODE change and read 12 to
+20 mV within a carrier cycle. The narrow input's replica is now 1.14 um, which gives it the
+wide input's current, and RFOUT moves by 1.3 mV between the modes at tt.
+
+39. Buffer handover at a mode change
+====================================
+
+With equal currents the run still counted three failures, of up to 13.5 mV. A transient with
+fixed codes and one MODE edge showed RFOUT rising to 1.18 V as the outgoing input turned off
+before the incoming one turned on, since both gates follow their bias lines through the same
+RC and a square-law device loses most of its current in the first third of its fall. The
+switch gates' fast edges added a spike of 21 mV in the first 5 ns. The mode switches and the
+mode capacitor's switch are now driven through 120 and 240 kohm, and the buffer gates through
+40 kohm, which brought the spike down to 1.8 to 4.3 mV and the windows in which MODE changes to
+1.6 to 4.2 mV, with every other window under 0.53 mV. A buffer whose two inputs steer one tail
+current, with the sources bypassed, keeps the load current constant through the handover, and
+is the next step for this row.

@@ -72,10 +72,11 @@ The drawn core has its own configuration, `signoff/core.toml`, whose run ends `S
 It found no DRC violation, matched the layout to the schematic, and its `span` bench put the
 centre of bank code 31 at 4857.4 MHz and of bank code 0 at 5642.5 MHz at tt, against limits of
 at most 4900 and at least 5600 MHz. The kit's antenna deck (`make antenna`, in CI) found no
-violation on the core. Six planted faults were caught: the pair's gate on its own drain and
-the open tail strap by the core's LVS, a wake-up trimmed past onset by the `quiet` bench, the
-two sequencer faults by its bench, and the buffer's input device cut to 2 um by the model
-bench's gain row. Only the dual-mode notch variant stands in `signoff/pending`.
+violation on the core. Eight planted faults were caught. The pair's gate on its own drain and
+the open tail strap were caught by the core's LVS, a wake-up trimmed past onset by the `quiet`
+bench, and the three sequencer faults by its bench, the third a ramp toward QTRIM whatever the
+mode. The buffer's input device cut to 2 um was caught by the model bench's gain row, and the
+variant's mode switches driven with the wrong polarity by the `wide` bench's return loss row.
 
 The gain to MIXIN is 27.1 dB at tt and 28.4 dB at fast, within the plan's budget of 30 dB. It
 is held above 25 dB because at 25 dB the tank's own noise pushed the noise figure at slow_hot
@@ -92,6 +93,64 @@ The cost of CI is given next, as printed by `.ci/run` (user and system time of e
 |---|---|---|---|
 | `bash .ci/run` | 8 | 127 CPU-minutes | 31 min |
 | `taskset -c 0,1 bash .ci/run` | 2 | 113 CPU-minutes | 72 min |
+
+## Dual-mode variant
+
+`bucina_dual` is a variant of the macro with a second mode for wideband reception. With MODE
+low it is the filter above. With MODE high it is a wideband LNA for 3.1 to 10.6 GHz whose gain
+has a notch at the 5 GHz channel that the bank and Q codes select, so that a WLAN signal there
+is rejected before the mixer. The notch comes from the same tank. A third winding of the
+transformer is the source degeneration of a second LNA device, and at the tank's resonance
+the impedance that the tank reflects into it collapses that device's gain. Both modes share
+RFIN, RFOUT, the drawn core, the reference and the sequencer, and `bucina` is unchanged.
+
+```
+               +--[Lg]-- lna (MODE low) -- P --[primary]--+
+  RFIN (pad) --+               |[Ls]                       |   three-winding transformer
+               |        modeswitch: narrow gate to VSS     +== secondary TP/TN: core (drawn), modecap
+               |        and 105 ohm termination, MODE high |
+               +--[0.3 nH]-- lnawide (MODE high) -- WD     |
+                               |[notch winding]------------+
+                              VSS
+  bufferdual: from P (MODE low) or WD (MODE high), shared peaked load --> RFOUT
+  biasdual: IREF --> VBN in both modes, VBL and VBB (MODE low), VBW and VBBW (MODE high), NBOFF
+  sequencer: MODEIN --> MODE at QCODE 0, QTRIM for MODE low, QTRIMW for MODE high
+```
+
+The variant's rows stand in `signoff/dual.toml`, which includes the locked corners of
+`signoff/dual.limits.toml`. Its new blocks are transistor-level schematics with estimated wire
+loads beside the extracted core. The figures at tt below come from
+`signoff sim signoff/dual.toml BENCH --corner tt` for each bench, and the power-down current
+from the `dualpd` bench at fast, its only corner.
+
+| Row | Limit | tt |
+|---|---|---|
+| loaded Q after trim, MODE low, lowest channel | at least 40 | 40.12 |
+| centre error at 5170, 5250 and 5330 MHz, MODE low (MHz) | at most 20 | 9.2, 10.7, 11.2 |
+| gain to MIXIN at centre, MODE low, lowest channel (dB) | at least 10 | 29.91 |
+| noise figure at centre, MODE low, highest channel (dB) | at most 10 | 6.44 |
+| Q-40 code below onset, MODE low (codes) | at least 2 | 7 |
+| active power, MODE low (mW) | at most 18 | 6.24 |
+| notch of bank code 31 and of bank code 0, MODE high (MHz) | at most 4900, at least 5600 | 4857.3, 5642.9 |
+| lowest gain over 3.1 to 4.6 and 6.0 to 10.6 GHz, MODE high (dB) | at least 8 | 12.65 |
+| rejection over ft ± 10 MHz, lowest channel (dB) | at least 20 | 29.94 |
+| notch centre error, largest channel (MHz) | at most 20 | 4.78 |
+| return loss over 3.1 to 10.6 GHz, MODE high (dB) | at least 10 | 12.16 |
+| noise figure over the passbands, MODE high (dB) | at most 10 | 9.16 |
+| Q code below wideband onset (codes) | at least 2 | 21 |
+| lowest input resistance from 1 to 20 GHz, MODE high (ohm) | at least 0 | 30.4 |
+| active power, MODE high (mW) | at most 18 | 11.30 |
+| power-down current at fast (uA) | at most 5 | 3.15 |
+| failures of a mode change under the sequencer | at most 0 | 3, missed |
+
+The mode-change row misses at tt. The sequencer ends every step with the words asked and no
+window shows a growing oscillation, but the window in which MODE changes reads 1.6 to 4.2 mV,
+because the buffer's shared load sees a current gap as one input hands over to the other.
+After three recorded attempts it stands in `signoff/pending` with its records in
+`signoff/dual.toml`. At slow_hot and fast the wideband noise figure, 10.82 and 10.46 dB,
+misses its limit and stands in `signoff/pending` as well. Every other row of the variant holds
+at every corner. The datasheet's section 11 gives the design, the channel settings and the
+plot of both modes.
 
 ## Use
 
@@ -116,7 +175,8 @@ records: `make blocks` (block decks at the four corners), `make crossings`, `mak
 (centre and Q against code), `make noise` (noise shares at slow_hot), `make wake`,
 `make twotone` (two-tone intercept of the transistors), `make seqpower` (the routed sequencer
 waking through its header), `make pdstep` (the power-down figure against run length and step)
-and `make routed-picture`.
+`make routed-picture` and `make dualplot` (both modes of the variant at their channel
+settings).
 
 The tests pass with:
 
@@ -135,8 +195,8 @@ The table lists where each part lives.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block: `lna`, `resonator`, `qdac`, `bank`, `buffer`, `bias`, `core`, `bucina`, `seqpower` |
-| `models/` | lumped coils and transformer, generated gm/ID tables, the Verilog-A model `bucina.va` |
+| `cells/` | one SPICE subcircuit a block: `lna`, `resonator`, `qdac`, `bank`, `buffer`, `bias`, `core`, `bucina`, `seqpower`, and for the variant `lnawide`, `modeswitch`, `modecap`, `bufferdual`, `biasdual`, `bucina_dual` |
+| `models/` | lumped coils and the two- and three-winding transformers, generated gm/ID tables, the Verilog-A model `bucina.va` |
 | `flow/` | the sequencer's OpenROAD flow set-up, its fill and its routed-netlist check |
 | `rtl/` | the wake-up sequencer `bucina_seq` |
 | `benches/` | the sign-off benches and the sequencer's co-simulation wrapper |
