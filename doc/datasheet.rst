@@ -965,7 +965,7 @@ sits in series with a winding. The blocks added to ``bucina`` are listed next.
    * - ``lnawide``
      - 96 um common-source device under a 64 um cascode, gate from RFIN through a 2 pF DC
        block and 20 kohm from VBW, source through the notch winding, drain on WD through
-       120 ohm and a 2 nH peaking coil, 4.8 mA at tt
+       120 ohm and a 2 nH peaking coil, biased at 32 times its replica's 150 uA
    * - ``modeswitch``
      - in wideband mode a 20 um switch grounds the narrow LNA's gate, so that its input branch
        becomes a shunt inductance, and a 40 um switch connects a 90 ohm shunt termination, both
@@ -982,7 +982,9 @@ sits in series with a winding. The blocks added to ``bucina`` are listed next.
 
 A 0.3 nH coil between RFIN and the wideband stage absorbs part of the pad's and the gate's
 capacitance at 10 GHz. The narrow input coil Lg was swept from 3.5 to 3.9 nH on the variant
-and stays at 3.76 nH, the best compromise of the narrowband match across the corners.
+at tt, slow and fast, at fixed bank codes near the three channels. The worst narrowband
+return loss over 5.15 to 5.35 GHz was 9.8 dB at 3.76 nH, the value of ``bucina``, and 10.6 dB
+at 3.9 nH. The narrowband match has no row on the variant, and this cut keeps 3.76 nH.
 
 11.2 Ports and modes
 --------------------
@@ -1001,7 +1003,7 @@ and stays at 3.76 nH, the best compromise of the narrowband match across the cor
      - low for the filter, high for the wideband LNA with its notch
 
 The sequencer drives MODE. It takes MODEIN and a second trim word QTRIMW for wideband mode,
-synchronised like QTRIM and BANKIN, as section 8 describes. It changes MODE only at QCODE 0,
+synchronised like QTRIM and BANKIN, as section 3.1 describes. It changes MODE only at QCODE 0,
 waits 8 cycles for the bias of the new mode, and then ramps toward the trim word of the mode
 that it drives. The host may write MODEIN and the words in either order.
 
