@@ -1065,8 +1065,9 @@ shown beside the narrowband response of the same run.
 The rows of the variant stand in ``signoff/dual.toml``, on the extracted core with the other
 blocks as transistor-level schematics with estimated wire loads. Its benches are ``narrow``
 (MODE low), ``widespan``, ``wide``, ``dualpd`` and ``modechange``. The figures at tt below
-come from ``signoff sim signoff/dual.toml`` for each bench at tt, and the power-down current
-from ``dualpd`` at fast, its only corner.
+come from the CI run of ``signoff run signoff/dual.toml``, and the power-down current from its
+``dualpd`` bench at fast, its only corner. The same figures came from ``signoff sim`` of each
+bench alone.
 
 .. list-table::
    :header-rows: 1

@@ -87,12 +87,18 @@ The power-down current at fast is 2.56 uA against the plan's budget of 3.3 uA, w
 fast (`signoff sim signoff/bucina.toml pd --corner fast`) on the committed sequencer, routed
 again by `make flow`, gave the same 2.56 uA.
 
-The cost of CI is given next, as printed by `.ci/run` (user and system time of every process).
+The cost of CI is given next, as printed by `.ci/run` (user and system time of every process)
+for two clean clones of commit 175e228, each with an empty HOME. The two ran at the same time
+on disjoint cores, so the larger run had six cores, and no run on all eight was made for this
+commit. Both ended green with the results above.
 
 | Run | Cores | Processor time | Wall time |
 |---|---|---|---|
-| `bash .ci/run` | 8 | 127 CPU-minutes | 31 min |
-| `taskset -c 0,1 bash .ci/run` | 2 | 113 CPU-minutes | 72 min |
+| `taskset -c 2-7 bash .ci/run` | 6 | 153 CPU-minutes | 79 min |
+| `taskset -c 0,1 bash .ci/run` | 2 | 155 CPU-minutes | 106 min |
+
+Of the 79 minutes on six cores, the variant's configuration took 27, nearly all of it the
+`modechange` bench's single transient (25 CPU-minutes).
 
 ## Dual-mode variant
 
@@ -119,9 +125,9 @@ RFIN, RFOUT, the drawn core, the reference and the sequencer, and `bucina` is un
 
 The variant's rows stand in `signoff/dual.toml`, which includes the locked corners of
 `signoff/dual.limits.toml`. Its new blocks are transistor-level schematics with estimated wire
-loads beside the extracted core. The figures at tt below come from
-`signoff sim signoff/dual.toml BENCH --corner tt` for each bench, and the power-down current
-from the `dualpd` bench at fast, its only corner.
+loads beside the extracted core. The figures at tt below come from the CI run of
+`signoff run signoff/dual.toml`, which ended `SIGNOFF OPEN` with the two rows below in
+`signoff/pending`, and the power-down current from its `dualpd` bench at fast, its only corner.
 
 | Row | Limit | tt |
 |---|---|---|
