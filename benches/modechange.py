@@ -1,12 +1,11 @@
 # ------------------------------------------------------------------------------
 # modechange.py  Mode changes of the variant under its sequencer
 # ------------------------------------------------------------------------------
+import math
 import resource
 import sys
 from dataclasses import dataclass, field, replace
 from pathlib import Path
-
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -17,7 +16,7 @@ TOP          = "bucina_dual"
 TARGET_MHZ   = 5250
 ENABLE_TIME  = 5e-9
 GAP_CYCLES   = 64             # 1 us from MODEIN to the words written after it
-KICK_CYCLES  = 4              # one kick period, so that a window sees the words written before MODEIN
+KICK_CYCLES  = math.ceil(wake.KICK_PERIOD / wake.CLOCK_PERIOD)   # a window sees the words written before MODEIN
 IDLE_LIMIT   = 1e-3
 SYNC_EDGES   = 3              # synchroniser stages ahead of the first action
 BIAS_CYCLES  = 8              # load of MODE to the first step of the ramp
@@ -124,12 +123,7 @@ def logic_threshold():
 
 def outputs(table, time):
     """QON, MODE, BANK and QCODE read at one time."""
-    def bit(node):
-        return int(np.interp(time, table["time"], table[f"v({node})"]) > logic_threshold())
-
-    bank = sum(bit(f"bank{index}") << index for index in range(5))
-    qcode = sum(bit(f"qcode{index}") << index for index in range(5))
-    return (bit("qon"), bit("mode"), bank, qcode)
+    return tuple(wake.read_output(table, time, name, logic_threshold()) for name in ("qon", "mode", "bank", "qcode"))
 
 
 def run_changes(folder, narrow, wide):

@@ -304,10 +304,7 @@ def sequencer_run(folder, osdi, parameters, plan, temp, vdd, vdd_dig):
 
 def code_word(codes, at, vdd_dig):
     """QON, QCODE and BANK read from the recorded outputs at a time."""
-    bits = [float(np.interp(at, codes["time"], codes[f"v({name})"])) > vdd_dig / 2 for name in CODE_NAMES]
-    qcode = sum(bit << (4 - index) for index, bit in enumerate(bits[1:6]))
-    bank = sum(bit << (4 - index) for index, bit in enumerate(bits[6:]))
-    return int(bits[0]), qcode, bank
+    return tuple(wake.read_output(codes, at, name, vdd_dig / 2) for name in ("qon", "qcode", "bank"))
 
 
 def judge(plan, codes, time, mixin, vdd_dig):

@@ -171,6 +171,16 @@ def gate_netlist(cdl, folder, name="bucina_seq"):
     return GateNetlist(path, pins, count)
 
 
+def read_output(table, time, name, threshold):
+    """A sequencer output read from a recorded run at one time, a bit or a five-bit word."""
+    def bit(node):
+        return int(float(np.interp(time, table["time"], table[f"v({node})"])) > threshold)
+
+    if name in SINGLE_BITS:
+        return bit(name)
+    return sum(bit(f"{name}{index}") << index for index in range(5))
+
+
 def sequencer_pin_nets():
     """Deck net of each pin of the routed sequencer."""
     nets = {"CLK": "clkpin", "EN": "ens", "MODEIN": "modein", "VDD": "vddcells", "VSS": "0"}

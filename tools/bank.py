@@ -2,7 +2,6 @@
 # bank.py  Bank and Q code plots at the four corners
 # ------------------------------------------------------------------------------
 import json
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,11 +16,10 @@ from bucina import plots                                               # noqa: E
 CORNERS   = ("tt", "slow", "slow_hot", "fast")
 FIGURES   = ROOT / "doc" / "figures"
 EXTRACTED = "--extracted" in sys.argv
-WORKERS   = int(os.environ.get("BLOCK_WORKERS", str(len(CORNERS))))
 
 
 def main():
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=blocks.WORKERS) as pool:
         found = dict(zip(CORNERS, pool.map(lambda corner: blocks.figures("bank", corner, EXTRACTED), CORNERS)))
     results = {corner: json.loads((ROOT / "build" / "blocks" / corner / "bank" / "bank" / "bank.json").read_text())
                for corner in CORNERS}

@@ -27,6 +27,7 @@ CORNERS = {
 CROSSINGS = ("ff_low_hot", "ff_high_cold", "ss_bcs", "ff_wcs")
 EXTRACTED_CORE = ROOT / "build" / "extracted" / "core.merged.spice"
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
+WORKERS = int(os.environ.get("BLOCK_WORKERS", "4"))
 
 
 def header(corner):
@@ -105,10 +106,9 @@ if __name__ == "__main__":
     names = arguments[0].split(",")
     choice = arguments[1] if len(arguments) > 1 else "tt"
     corners = list(CROSSINGS) if choice == "crossings" else choice.split(",")
-    workers = int(os.environ.get("BLOCK_WORKERS", "4"))
     jobs = [(name, corner, extracted) for corner in corners for name in names]
     failed = 0
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         for name, corner, found, error in pool.map(run, jobs):
             if error:
                 failed += 1
