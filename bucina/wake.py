@@ -211,6 +211,8 @@ class Wake:
 
     A code word (trim, wide_trim, bank, mode) is a number, or a list of
     (time, code) changes from time 0. bucina ties MODEIN and QTRIMW low.
+    With halt_level set, the transient ends once MIXIN passes that level
+    either way after halt_after, and halted() says whether it did.
     """
 
     stop: float
@@ -229,6 +231,8 @@ class Wake:
     max_step: str = MAX_STEP
     cells: GateNetlist = None
     uic: bool = False
+    halt_level: float = 0.0
+    halt_after: float = 0.0
 
     def __post_init__(self):
         if self.top not in TOPS:
@@ -361,12 +365,26 @@ class Wake:
             "set wr_vecnames",
             "set wr_singlescale",
             f"save {' '.join(self.saves)}",
+            *self.halt_lines(),
             f"tran {self.max_step} {self.stop:.6e} 0 {self.max_step}" + (" uic" if self.uic else ""),
             f"wrdata {name}.txt {' '.join(self.saves)}",
             ".endc",
         ])
         ngspice.run(ngspice.deck(body, title=f"{name} wake-up transient", top=self.top), folder, name, timeout=3000)
         return unique_times(ngspice.read_table(table))
+
+    def halt_lines(self):
+        """Breakpoints that end an oscillating run, which takes twice as long as a quiet one."""
+        if not self.halt_level:
+            return []
+        if "v(mixin)" not in self.saves:
+            raise ValueError("a run that halts on MIXIN must save it")
+        return [f"stop when time > {self.halt_after:.6e} when v(mixin) > {self.halt_level:.6e}",
+                f"stop when time > {self.halt_after:.6e} when v(mixin) < {-self.halt_level:.6e}"]
+
+    def halted(self, table):
+        """True where the run ended on a halt breakpoint before its stop time."""
+        return bool(self.halt_level) and table["time"][-1] < self.stop * (1 - 1e-6)
 
 
 def unique_times(table):

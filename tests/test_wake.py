@@ -176,6 +176,41 @@ def test_changing_mode_word_is_a_source_from_vss():
 
 
 # ------------------------------------------------------------------------------
+# Halt of an oscillating run
+# ------------------------------------------------------------------------------
+def test_halt_breaks_on_either_polarity_after_its_time():
+    run = wake.Wake(stop=1e-6, enable_time=0.0, trim=5, bank=3, halt_level=0.1, halt_after=5e-7)
+    lines = run.halt_lines()
+    assert lines == ["stop when time > 5.000000e-07 when v(mixin) > 1.000000e-01",
+                     "stop when time > 5.000000e-07 when v(mixin) < -1.000000e-01"]
+    assert wake.Wake(stop=1e-6, enable_time=0.0, trim=5, bank=3).halt_lines() == []
+
+
+def test_halt_needs_mixin_saved():
+    run = wake.Wake(stop=1e-6, enable_time=0.0, trim=5, bank=3, halt_level=0.1, saves=("v(qon)",))
+    with pytest.raises(ValueError, match="must save it"):
+        run.halt_lines()
+
+
+def test_run_that_reaches_its_stop_has_not_halted():
+    run = wake.Wake(stop=1e-6, enable_time=0.0, trim=5, bank=3, halt_level=0.1)
+    assert not run.halted({"time": np.linspace(0, 1e-6, 11)})
+    assert run.halted({"time": np.linspace(0, 0.8e-6, 11)})
+    assert not wake.Wake(stop=1e-6, enable_time=0.0, trim=5, bank=3).halted({"time": np.linspace(0, 0.8e-6, 11)})
+
+
+def test_breakpoint_ends_a_growing_ring_and_keeps_its_record(simulate):
+    run = wake.Wake(stop=200e-9, enable_time=0.0, trim=5, bank=3, halt_level=0.1, halt_after=20e-9)
+    folder = simulate("halt_ring", halt="\n".join(run.halt_lines()))
+    table = ngspice.read_table(folder / "halt_ring.txt")
+    assert run.halted(table)
+
+    # the ring passes 100 mV near ln(100) time constants, 46 ns
+    assert 40e-9 < table["time"][-1] < 50e-9
+    assert np.abs(table["v(mixin)"]).max() == pytest.approx(0.1, rel=0.05)
+
+
+# ------------------------------------------------------------------------------
 # Power-down sums
 # ------------------------------------------------------------------------------
 def steady_table(stop, points, values):
