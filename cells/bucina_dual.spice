@@ -16,13 +16,13 @@ xmodeswitch  rfg    wbin   nboff vss   modeswitch
 * Wideband input stage
 * ------------------------------------------------------------------------------
 * The notch winding is the wideband device's source degeneration.
-xwidecoil    rfin   wbin   coil  l=0.3n                        $ absorbs the pad and gate capacitance at 10 GHz
+xwidecoil    rfin   wbin   coil  l=0.8n                        $ cancels the termination capacitor above 6 GHz
 xlnawide     wbin   wd     ws    vbw   vdd   vss   lnawide
 
 * ------------------------------------------------------------------------------
 * Filter
 * ------------------------------------------------------------------------------
-xtransformer p      vdd    tp    vdd   tn    ws    vss   transformer3  l1=2n  lw=0.5n
+xtransformer p      vdd    tp    vdd   tn    ws    vss   transformer3  l1=2n  lw=0.4n
 xcore        tp tn  qcode4 qcode3 qcode2 qcode1 qcode0  qon
 +            bank4 bank3 bank2 bank1 bank0  vbn  vdd  vss  en  core
 xmodecap     tp     tn     mode  vdd   vss   en   modecap
