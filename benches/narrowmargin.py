@@ -13,7 +13,11 @@ from bucina import ngspice, trim                                       # noqa: E
 def main():
     folder = ngspice.work_folder("narrowmargin")
     bench = trim.AcBench(folder, "narrowmargin", top="bucina_dual", mode=trim.NARROW)
-    margin.report(bench.channels())
+    settings = bench.channels()
+    margin.report(settings)
+
+    # The margin is a count, so the loaded Q at the Q-40 codes shows the mismatch acting.
+    print(f"q_min = {min(s.point.q for s in settings):.3f}")
 
 
 if __name__ == "__main__":

@@ -765,3 +765,66 @@ mode capacitor's switch are now driven through 120 and 240 kohm, and the buffer 
 1.6 to 4.2 mV, with every other window under 0.53 mV. A buffer whose two inputs steer one tail
 current, with the sources bypassed, keeps the load current constant through the handover, and
 is the next step for this row.
+
+45. Wideband termination ending in a capacitor
+==============================================
+
+At slow_hot the wideband noise figure reached 10.82 dB at 6.0 GHz, 10.79 dB at 4.6 GHz and
+10.65 dB at 3.1 GHz, and 10.46 dB at fast. The noise run at 6.0 GHz put 29 % of the output
+noise in the input device, 29 % in the tank (the secondary's loss and the pair), 12 % in the
+device's load, 8 % in the buffer and 7 % in ``modeswitch``. Raising the termination's resistor
+alone lowered the noise figure at the 5250 setting to 10.20 dB at 140 ohm and 9.60 dB at
+280 ohm, but the return loss fell to 8.3 and 5.4 dB, since the match above 6 GHz already held
+only 11.2 dB with a capacitive part of 22 to 30 ohm.
+
+The match has room below the notch (18 to 23 dB from 3.1 to 4.6 GHz) and the noise figure has
+room above 6.5 GHz (7.7 to 9.3 dB). The termination therefore ends in a 0.33 pF MIM, which
+loads the input less below the notch, and the wideband coil grew from 0.3 to 0.8 nH to cancel
+that capacitor's reactance above 6 GHz. With the notch winding still at 0.5 nH, the 5250
+setting's codes at slow_hot gave a noise figure of 9.80 dB, a return loss of 11.9 dB and a
+rejection at 5250 MHz of 27.6 dB, against 10.82 dB, 11.2 dB and 29.0 dB before. A capacitor
+of 0.25 pF gave 9.76 dB but a return loss of 7.5 dB, and 0.7 pF kept the noise figure at
+10.58 dB.
+
+46. Notch winding of 0.4 nH
+===========================
+
+The tank's share reaches the device's source through the notch winding, so a smaller winding
+passes less of it. At the 5250 setting's codes at slow_hot, with the termination of note 45,
+a winding of 0.4 nH gave a noise figure of 9.36 dB and kw of 0.6 gave 9.36 dB, against 9.80 dB
+at 0.5 nH and kw 0.7. The winding went to 0.4 nH at kw 0.7, which kept more rejection at
+those codes, 28.8 dB against 27.0 dB for kw 0.6. The ``wide`` bench gave the figures below after both changes, with those before them in
+brackets where they were run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - slow_hot
+     - fast
+   * - noise figure (dB)
+     - 7.59 (9.16)
+     - 7.24 (8.56)
+     - 9.49 (10.82)
+     - 8.43 (10.46)
+   * - rejection (dB)
+     - 25.68 (29.94)
+     - 22.61
+     - 23.72 (24.81)
+     - 25.77 (27.66)
+   * - return loss (dB)
+     - 11.12 (12.16)
+     - 11.42
+     - 12.62 (11.20)
+     - 11.04 (14.09)
+   * - lowest passband gain (dB)
+     - 13.71 (12.65)
+     - 11.61
+     - 10.24 (10.01)
+     - 12.22 (11.97)
+
+The ``widespan`` bench put the notch of bank code 31 at 4854.6 MHz and of bank code 0 at
+5640.3 MHz at tt, with the 130 fF strips of ``modecap`` as they are. ``lnawide`` was not
+widened and keeps its 5 mA budget.

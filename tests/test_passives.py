@@ -69,7 +69,7 @@ def test_secondary_halves(simulate):
 # ------------------------------------------------------------------------------
 def test_notch_winding(simulate):
     z = z_three_windings(simulate, 27)
-    assert inductance(z["z33"]) == pytest.approx(0.5e-9, rel=0.01)
+    assert inductance(z["z33"]) == pytest.approx(0.4e-9, rel=0.01)
     assert quality(z["z33"]) == pytest.approx(10, rel=0.01)
     assert coupling(z["z22"], z["z32"], z["z33"]) == pytest.approx(0.7, rel=0.01)
     assert coupling(z["z11"], z["z31"], z["z33"]) == pytest.approx(0.5, rel=0.01)

@@ -7,15 +7,15 @@
 
 * primary driven, secondary and notch winding open
 iprimary   0     p1one  dc 0 ac 1
-xone       p1one 0      saone  ctone  0      wone   0      transformer3  l1=2n  lw=0.5n
+xone       p1one 0      saone  ctone  0      wone   0      transformer3  l1=2n  lw=0.4n
 
 * secondary driven end to end, centre tap floating
 isecondary 0     satwo  dc 0 ac 1
-xtwo       p1two 0      satwo  cttwo  0      wtwo   0      transformer3  l1=2n  lw=0.5n
+xtwo       p1two 0      satwo  cttwo  0      wtwo   0      transformer3  l1=2n  lw=0.4n
 
 * notch winding driven
 inotch     0     wthree dc 0 ac 1
-xthree     p1three 0    sathree ctthree 0    wthree 0      transformer3  l1=2n  lw=0.5n
+xthree     p1three 0    sathree ctthree 0    wthree 0      transformer3  l1=2n  lw=0.4n
 
 .control
 set wr_vecnames
