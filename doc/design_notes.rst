@@ -828,3 +828,15 @@ brackets where they were run.
 The ``widespan`` bench put the notch of bank code 31 at 4854.6 MHz and of bank code 0 at
 5640.3 MHz at tt, with the 130 fF strips of ``modecap`` as they are. ``lnawide`` was not
 widened and keeps its 5 mA budget.
+
+47. Narrowband match loaded by the wideband input
+=================================================
+
+On the trimmed settings the variant's narrowband return loss read 8.65 dB at slow and 8.99 dB
+at fast with Lg at 3.76 nH, under the 9 dB of ``narrow_match``. The slow corner wants a smaller
+Lg and the fast corner a larger one, and the two meet at about 8.8 dB near 3.75 nH. With the
+wideband input cut from RFIN the same settings read 12.3 to 13.0 dB at both corners. The off
+``lnawide`` device's gate couples the notch winding, and so the tank, to RFIN through its DC
+block and the wideband coil, and its capacitance loads the pad. The lowest loss of the three
+recorded attempts (``signoff/attempts/narrow_match_*.txt``) was 8.78 dB at slow, with a DC block
+of 1 pF. A switch in series with the ``lnawide`` input, open with MODE low, is the next step.
