@@ -22,7 +22,7 @@ xlnawide     wbin   wd     ws    vbw   vdd   vss   lnawide
 * ------------------------------------------------------------------------------
 * Filter
 * ------------------------------------------------------------------------------
-xtransformer p      vdd    tp    vdd   tn    ws    vss   transformer3  l1=2n  lw=0.4n
+xtransformer p      vdd    tp    vdd   tn    ws    vss   transformer3  l1=2n  lw=0.4n  $ notch winding couples less tank noise than 0.5 nH
 xcore        tp tn  qcode4 qcode3 qcode2 qcode1 qcode0  qon
 +            bank4 bank3 bank2 bank1 bank0  vbn  vdd  vss  en  core
 xmodecap     tp     tn     mode  vdd   vss   en   modecap

@@ -782,9 +782,9 @@ room above 6.5 GHz (7.7 to 9.3 dB). The termination therefore ends in a 0.33 pF 
 loads the input less below the notch, and the wideband coil grew from 0.3 to 0.8 nH to cancel
 that capacitor's reactance above 6 GHz. With the notch winding still at 0.5 nH, the 5250
 setting's codes at slow_hot gave a noise figure of 9.80 dB, a return loss of 11.9 dB and a
-rejection at 5250 MHz of 27.6 dB, against 10.82 dB, 11.2 dB and 29.0 dB before. A capacitor
-of 0.25 pF gave 9.76 dB but a return loss of 7.5 dB, and 0.7 pF kept the noise figure at
-10.58 dB.
+rejection at 5250 MHz of 27.6 dB, against 10.82 dB, 11.2 dB and 29.0 dB before. With the coil
+still at 0.3 nH, a capacitor of 0.25 pF gave 9.76 dB but a return loss of 7.5 dB, and 0.7 pF
+kept the noise figure at 10.58 dB.
 
 46. Notch winding of 0.4 nH
 ===========================
