@@ -23,16 +23,20 @@ cosim:
 
 layout:
 	$(PYTHON) layout/core.py build/gds
+	$(PYTHON) layout/modecap.py build/gds
 
 extract: layout
 	$(SIGNOFF) extract layout/extract.toml core
 	$(PYTHON) tools/fingers.py build/extracted/core.spice build/extracted/core.merged.spice
+	$(SIGNOFF) extract layout/extract_blocks.toml modecap
+	$(PYTHON) tools/fingers.py build/extracted/modecap.spice build/extracted/modecap.merged.spice
 
 antenna: layout
 	$(PYTHON) tools/antenna.py build/gds/core.gds core
 
 picture: layout
 	$(PYTHON) tools/layout_png.py build/gds/core.gds doc/figures/core_layout.png
+	$(PYTHON) tools/layout_png.py build/gds/modecap.gds doc/figures/modecap_layout.png 800x400
 
 model:
 	mkdir -p build/models

@@ -17,12 +17,11 @@ xng      gate   sd     vss   vss  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1
 * strips and switch
 xcp      tp     a      cap_cmim  w=19.6u  l=4.35u                         $ 130 fF, centres the notch span
 xcn      tn     b      cap_cmim  w=19.6u  l=4.35u                         $ 130 fF
-xrslow   gate   slow   vss   rhigh  w=0.5u  l=80u                         $ 240 kohm, the switch moves over about 15 ns
+xrslowa  gate   slowa  vss   rhigh  w=0.5u  l=20u                         $ 260 kohm in four, the switch moves over about 15 ns
+xrslowb  slowa  slowb  vss   rhigh  w=0.5u  l=20u                         $ drawn as four rows
+xrslowc  slowb  slowc  vss   rhigh  w=0.5u  l=20u
+xrslowd  slowc  slow   vss   rhigh  w=0.5u  l=20u
 xsw      a      slow   b     vss  sg13_lv_nmos  w=32u    l=0.13u  ng=16   $ 22 ohm on, Q about 26
 xra      a      sd     vss   rhigh  w=0.5u  l=8u                          $ 24 kohm, off-state reverse bias
 xrb      b      sd     vss   rhigh  w=0.5u  l=8u
-
-* estimated wire load
-cwire_a  a      vss    5f
-cwire_b  b      vss    5f
 .ends modecap

@@ -765,3 +765,11 @@ mode capacitor's switch are now driven through 120 and 240 kohm, and the buffer 
 1.6 to 4.2 mV, with every other window under 0.53 mV. A buffer whose two inputs steer one tail
 current, with the sources bypassed, keeps the load current constant through the handover, and
 is the next step for this row.
+
+50. Gate pad of the mode capacitor's switch under the Metal2 area
+=================================================================
+
+The first drawn ``modecap`` failed the kit's DRC once, at M2.d (Metal2 area at least
+0.144 um²). The switch gate is reached from the slow resistor on Metal3, and its Via2 sat on a
+0.3 by 0.3 um Metal2 pad. The pad now runs 0.5 um down toward the select logic, and the
+block is clean in DRC and LVS (``signoff run signoff/blocks.toml``).
