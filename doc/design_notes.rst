@@ -840,3 +840,11 @@ wideband input cut from RFIN the same settings read 12.3 to 13.0 dB at both corn
 block and the wideband coil, and its capacitance loads the pad. The lowest loss of the three
 recorded attempts (``signoff/attempts/narrow_match_*.txt``) was 8.78 dB at slow, with a DC block
 of 1 pF. A switch in series with the ``lnawide`` input, open with MODE low, is the next step.
+
+50. Gate pad of the mode capacitor's switch under the Metal2 area
+=================================================================
+
+The first drawn ``modecap`` failed the kit's DRC once, at M2.d (Metal2 area at least
+0.144 um²). The switch gate is reached from the slow resistor on Metal3, and its Via2 sat on a
+0.3 by 0.3 um Metal2 pad. The pad now runs 0.5 um down toward the select logic, and the
+block is clean in DRC and LVS (``signoff run signoff/blocks.toml``).
