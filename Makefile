@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build tables cosim layout extract picture antenna model flow routed-picture test tune wake seq blocks crossings bank dualplot noise \
-        twotone seqpower pdstep signoff clean
+        twotone seqpower pdstep modeedge signoff clean
 
 all: build
 
@@ -84,6 +84,9 @@ seqpower: flow extract
 
 pdstep: flow extract
 	$(PYTHON) tools/pdstep.py fast
+
+modeedge: extract
+	$(PYTHON) tools/modeedge.py
 
 routed-picture: flow
 	$(PYTHON) tools/layout_png.py build/flow/bucina_seq.gds doc/figures/sequencer_routed.png 480x480 --no-fill

@@ -24,8 +24,14 @@ xwbna     wbselb  en     wbmid  vss  sg13_lv_nmos  w=0.6u  l=0.13u
 xwbnb     wbmid   mode   vss    vss  sg13_lv_nmos  w=0.6u  l=0.13u
 
 * NBOFF drives the mode switch's wide gates
-xnboffp   nboff  wbselb  vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2  $ into the mode switches' gate resistor
-xnboffn   nboff  wbselb  vss   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1
+xnboffp   nbdrive wbselb vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2  $ into the mode switches' gate resistor
+xnboffn   nbdrive wbselb vss   vss  sg13_lv_nmos  w=2u    l=0.13u  ng=1
+
+* The termination switch sits on the wideband input, and a step in the slope
+* of its gate reaches RFOUT through the wideband LNA, so NBOFF gets an RC
+* ahead of the switches' own.
+xrnboff   nbdrive nboff  vss       rhigh  w=0.5u  l=31u       $ 100 kohm, 30 ns with 0.3 pF
+xcnboff   nboff   vss    cap_cmim  w=14.1u l=14.1u            $ 0.3 pF
 
 * ------------------------------------------------------------------------------
 * Reference and PMOS mirror
@@ -41,12 +47,27 @@ xmpdiode  vbp    vbp    vdd   vdd   sg13_lv_pmos  w=24u   l=0.5u  ng=8  $ gm/ID 
 * Narrowband lines
 * ------------------------------------------------------------------------------
 xmplna    lnaleg  vbp    vdd    vdd  sg13_lv_pmos  w=24u   l=0.5u  ng=8  $ 50 uA to the LNA replica
-xsplna    vbl     nbselb lnaleg vdd  sg13_lv_pmos  w=4u    l=0.13u       $ leg switch, 0.1 V drop
+xsplna    lnadio  nbselb lnaleg vdd  sg13_lv_pmos  w=4u    l=0.13u       $ leg switch, 0.1 V drop
 xmpbufa   bufleg  vbp    vdd    vdd  sg13_lv_pmos  w=24u   l=0.5u  ng=8  $ with xmpbufb, 100 uA to the buffer replica
 xmpbufb   bufleg  vbp    vdd    vdd  sg13_lv_pmos  w=24u   l=0.5u  ng=8
-xspbuf    vbb     nbselb bufleg vdd  sg13_lv_pmos  w=4u    l=0.13u       $ leg switch
-xmlna     vbl     vbl    vss    vss  sg13_lv_nmos  w=4u    l=0.13u ng=2  $ gm/ID 12, 12.5 uA/um, 1/8 of the LNA input device
-xmbuf     vbb     vbb    vss    vss  sg13_lv_nmos  w=1.14u l=0.13u ng=1  $ 1/27 of the buffer input device, the same current as in WB mode
+xspbuf    bufdio  nbselb bufleg vdd  sg13_lv_pmos  w=4u    l=0.13u       $ leg switch
+xmlna     lnadio  lnadio vss    vss  sg13_lv_nmos  w=4u    l=0.13u ng=2  $ gm/ID 12, 12.5 uA/um, 1/8 of the LNA input device
+xmbuf     bufdio  bufdio vss    vss  sg13_lv_nmos  w=1.14u l=0.13u ng=1  $ 1/26 of the buffer input device, the same current as in WB mode
+
+* LNA line shaping
+* A step on VBL reaches the pad through the LNA's gate and DC block while
+* the wideband LNA is live, so the line moves over about 30 ns.
+xrlna     lnadio  vbl    vss       rhigh  w=0.5u  l=9u        $ 30 kohm, 30 ns with 1 pF
+xclna     vbl     vss    cap_cmim  w=25.7u l=25.7u            $ 1 pF
+
+* buffer line shaping
+* The buffer's two inputs share one load, so each line reaches its gate
+* through two RC sections ahead of the gate's own. The gate then moves with
+* no step in slope or curvature, over about 60 ns.
+xrbufa    bufdio  bufmid vss       rhigh  w=0.5u  l=2.7u      $ 9 kohm, 19 ns with 1.6 pF and the load beyond
+xcbufa    bufmid  vss    cap_cmim  w=32.6u l=32.6u            $ 1.6 pF
+xrbufb    bufmid  vbb    vss       rhigh  w=0.5u  l=11.4u     $ 37 kohm, 21 ns with 0.4 pF and the gate's coupling
+xcbufb    vbb     vss    cap_cmim  w=16.3u l=16.3u            $ 0.4 pF
 
 * ------------------------------------------------------------------------------
 * Wideband lines
@@ -54,21 +75,35 @@ xmbuf     vbb     vbb    vss    vss  sg13_lv_nmos  w=1.14u l=0.13u ng=1  $ 1/27 
 xmpwidea  wideleg vbp    vdd     vdd  sg13_lv_pmos  w=24u   l=0.5u  ng=8  $ three legs, 150 uA to the wideband LNA replica
 xmpwideb  wideleg vbp    vdd     vdd  sg13_lv_pmos  w=24u   l=0.5u  ng=8
 xmpwidec  wideleg vbp    vdd     vdd  sg13_lv_pmos  w=24u   l=0.5u  ng=8
-xspwide   vbw     wbselb wideleg vdd  sg13_lv_pmos  w=8u    l=0.13u       $ leg switch
+xspwide   widedio wbselb wideleg vdd  sg13_lv_pmos  w=8u    l=0.13u       $ leg switch
 xmpbufwa  bufwleg vbp    vdd     vdd  sg13_lv_pmos  w=24u   l=0.5u  ng=8  $ with xmpbufwb, 100 uA to the buffer replica
 xmpbufwb  bufwleg vbp    vdd     vdd  sg13_lv_pmos  w=24u   l=0.5u  ng=8
-xspbufw   vbbw    wbselb bufwleg vdd  sg13_lv_pmos  w=4u    l=0.13u       $ leg switch
-xmwide    vbw     vbw    vss     vss  sg13_lv_nmos  w=3u    l=0.13u ng=1  $ gm/ID 7.9, 47 uA/um, 1/32 of the wideband LNA device
-xmbufw    vbbw    vbbw   vss     vss  sg13_lv_nmos  w=1.5u  l=0.13u ng=1  $ 1/27 of the buffer's wideband device
+xspbufw   bufwdio wbselb bufwleg vdd  sg13_lv_pmos  w=4u    l=0.13u       $ leg switch
+xmwide    widedio widedio vss    vss  sg13_lv_nmos  w=3u    l=0.13u ng=1  $ gm/ID 7.9, 47 uA/um, 1/32 of the wideband LNA device
+xmbufw    bufwdio bufwdio vss    vss  sg13_lv_nmos  w=1.5u  l=0.13u ng=1  $ 1/27 of the buffer's wideband device
+
+* wideband line shaping
+* WD moves by about 0.45 V as the wideband LNA turns on or off, and reaches
+* the buffer's wideband gate through its coupling capacitor. The LNA's line
+* is therefore bypassed while WB mode is selected, so that WD has settled
+* before the buffer's wideband gate rises, and it is released through
+* 200 kohm, so that WD rises slowly after that gate has fallen.
+xrwide    widedio vbw    vss       rhigh  w=0.5u  l=62u       $ 200 kohm, about 600 ns with the LNA's gate
+xswide    vbw     wbselb widedio vdd  sg13_lv_pmos  w=1u  l=0.13u  $ bypass in WB mode
+xcwide    vbw     vss    cap_cmim  w=25.7u l=25.7u            $ 1 pF, against the gate resistor's noise
+xrbufwa   bufwdio bufwmid vss      rhigh  w=0.5u  l=2.7u      $ 9 kohm, 23 ns with 1.6 pF and the load beyond
+xcbufwa   bufwmid vss    cap_cmim  w=32.6u l=32.6u            $ 1.6 pF
+xrbufwb   bufwmid vbbw   vss       rhigh  w=0.5u  l=5.8u      $ 19 kohm, 18 ns with 0.4 pF and the gate's coupling
+xcbufwb   vbbw    vss    cap_cmim  w=16.3u l=16.3u            $ 0.4 pF
 
 * ------------------------------------------------------------------------------
 * Clamps of the idle lines
 * ------------------------------------------------------------------------------
 xmoffn    vbn    enb     vss   vss   sg13_lv_nmos  w=0.5u  l=0.13u
-xmoffl    vbl    nbselb  vss   vss   sg13_lv_nmos  w=0.5u  l=0.13u
-xmoffb    vbb    nbselb  vss   vss   sg13_lv_nmos  w=0.5u  l=0.13u
-xmoffw    vbw    wbselb  vss   vss   sg13_lv_nmos  w=0.5u  l=0.13u
-xmoffbw   vbbw   wbselb  vss   vss   sg13_lv_nmos  w=0.5u  l=0.13u
+xmoffl    lnadio  nbselb vss   vss   sg13_lv_nmos  w=0.5u  l=0.13u
+xmoffb    bufdio  nbselb vss   vss   sg13_lv_nmos  w=0.5u  l=0.13u  $ at the diode, so that the RC shapes the release
+xmoffw    widedio wbselb vss   vss   sg13_lv_nmos  w=0.5u  l=0.13u
+xmoffbw   bufwdio wbselb vss   vss   sg13_lv_nmos  w=0.5u  l=0.13u
 xmoffp    vbp    en      vdd   vdd   sg13_lv_pmos  w=0.5u  l=0.13u
 
 * estimated wire load
