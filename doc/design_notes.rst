@@ -765,3 +765,54 @@ mode capacitor's switch are now driven through 120 and 240 kohm, and the buffer 
 1.6 to 4.2 mV, with every other window under 0.53 mV. A buffer whose two inputs steer one tail
 current, with the sources bypassed, keeps the load current constant through the handover, and
 is the next step for this row.
+
+40. Buffer handover shaped in the bias block
+============================================
+
+The buffer keeps its two grounded-source inputs on one load, and ``biasdual`` now moves their
+gates smoothly. Each buffer line leaves its replica diode through two RC sections (9 kohm with
+1.6 pF, then 37 or 19 kohm with 0.4 pF) ahead of the gate's own RC, and the clamp of an idle
+line sits at the diode, so that the outgoing gate is released through the sections rather than
+pulled down at once. A gate behind three poles of about 20 ns starts and ends its move with no
+step in slope, and MIXIN, which sees RFOUT through 1 pF into 150 fF and 2 kohm, reads the
+curvature of RFOUT rather than its level. RFOUT still rises by about 0.33 V while neither input
+conducts, but over about 60 ns. The narrow gate resistor is 120 kohm, so that the narrow gate
+has a 20 ns pole of its own behind its smaller coupling capacitor (note 42).
+
+One MODE edge each way at fixed codes (bank 14, Q code 0, tt, extracted core, ``make
+modeedge``) read 4.21 mV into WB mode and 1.57 mV into NB mode in the 50 ns after the edge
+before the change, and 0.15 and 0.15 mV after it.
+
+The chosen handover needs no tail, so its slow_hot stack is the live device and the load alone.
+At 1.08 V the edge run put RFOUT at 0.721 V in NB mode and 0.764 V in WB mode, 400 ns after the
+edge and still settling, which leaves the live device about 0.4 V over the 0.31 V that it needs
+at about 90 uA/um. The handover only lowers the load current, so RFOUT moves up from there
+toward VDD and never eats into that margin. The same run read 0.11 mV in both windows.
+
+41. Edge glitch through the wideband LNA
+========================================
+
+With the buffer lines shaped, the window into NB mode still read 0.54 mV in the cycle of the
+MODE edge. VBL stepped from 0 to 0.5 V within 0.2 ns, pushed 25 uA into the narrow LNA's
+grounded gate, and the kick reached the pad through the 1.35 pF DC block while the wideband LNA
+was still live, so WD fell by 0.7 mV and RFOUT rose by 1.1 mV through the buffer's wideband
+input. VBL now leaves its diode through 30 kohm with 1 pF, and NBOFF reaches the mode switches
+through 100 kohm with 0.3 pF ahead of their own 120 kohm, and the cycle of the edge reads 0.05
+mV.
+
+The wideband LNA's line is bypassed by a PMOS while WB mode is selected and released through
+200 kohm, so that WD falls early when the mode enters and rises slowly after the buffer's
+wideband gate has fallen when it leaves. WD still settles over about 300 ns as the LNA's own
+20 kohm and 2 pF bring its gate to the last 10 mV, and that tail reaches the buffer's wideband
+gate through its coupling capacitor. RFOUT in WB mode was still 42 mV above its final level
+400 ns after the edge at tt, which no window sees, and the bias wait was left at 8 cycles.
+
+42. Narrowband gain over 30 dB
+==============================
+
+With the narrow buffer input at the wideband input's current (note 38), the NB gain reached
+30.2 dB at tt and 31.6 dB at fast. The narrow input now keeps that current, so that RFOUT sits
+at the same level in both modes, and its coupling capacitor went from 0.49 to 0.11 pF, which
+divides the signal at P with the gate's 60 fF and takes about 3 dB off. The ``narrow`` bench at
+fast read 28.16 dB at most and 27.34 dB at least, with the noise figure at 7.67 dB and the
+margin at 6 codes.
