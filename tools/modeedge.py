@@ -26,7 +26,7 @@ SPAN       = 400e-9           # each mode held this long after its edge
 WINDOW     = 50e-9            # a kick period of the mode-change bench
 BAND       = 2e-3             # RFOUT settled within 2 mV of its final level
 TAIL       = 20e-9            # final level, mean of the last 20 ns
-MAX_STEP   = os.environ.get("MODEEDGE_STEP", "6p")
+MAX_STEP   = os.environ.get("MODEEDGE_STEP", "8p")     # 24 points a carrier cycle
 WORKERS    = 2
 SAVES      = ("v(mixin)", "v(rfout)", "v(mode)", "v(xdut.wd)",
               "v(xdut.xbuffer.gaten)", "v(xdut.xbuffer.gatew)")
