@@ -814,5 +814,5 @@ With the narrow buffer input at the wideband input's current (note 38), the NB g
 30.2 dB at tt and 31.6 dB at fast. The narrow input now keeps that current, so that RFOUT sits
 at the same level in both modes, and its coupling capacitor went from 0.49 to 0.11 pF, which
 divides the signal at P with the gate's 60 fF and takes about 3 dB off. The ``narrow`` bench at
-fast read 28.16 dB at most and 27.34 dB at least, with the noise figure at 7.67 dB and the
+fast read 28.25 dB at most and 27.42 dB at least, with the noise figure at 7.69 dB and the
 margin at 6 codes.
