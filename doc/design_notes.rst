@@ -766,7 +766,58 @@ mode capacitor's switch are now driven through 120 and 240 kohm, and the buffer 
 current, with the sources bypassed, keeps the load current constant through the handover, and
 is the next step for this row.
 
-45. Wideband termination ending in a capacitor
+40. Buffer handover shaped in the bias block
+============================================
+
+The buffer keeps its two grounded-source inputs on one load, and ``biasdual`` now moves their
+gates smoothly. Each buffer line leaves its replica diode through two RC sections (9 kohm with
+1.6 pF, then 37 or 19 kohm with 0.4 pF) ahead of the gate's own RC, and the clamp of an idle
+line sits at the diode, so that the outgoing gate is released through the sections rather than
+pulled down at once. A gate behind three poles of about 20 ns starts and ends its move with no
+step in slope, and MIXIN, which sees RFOUT through 1 pF into 150 fF and 2 kohm, reads the
+curvature of RFOUT rather than its level. RFOUT still rises by about 0.33 V while neither input
+conducts, but over about 60 ns. The narrow gate resistor is 120 kohm, so that the narrow gate
+has a 20 ns pole of its own behind its smaller coupling capacitor (note 42).
+
+One MODE edge each way at fixed codes (bank 14, Q code 0, tt, extracted core, ``make
+modeedge``) read 4.21 mV into WB mode and 1.57 mV into NB mode in the 50 ns after the edge
+before the change, and 0.15 and 0.15 mV after it.
+
+The chosen handover needs no tail, so its slow_hot stack is the live device and the load alone.
+At 1.08 V the edge run put RFOUT at 0.721 V in NB mode and 0.764 V in WB mode, 400 ns after the
+edge and still settling, which leaves the live device about 0.4 V over the 0.31 V that it needs
+at about 90 uA/um. The handover only lowers the load current, so RFOUT moves up from there
+toward VDD and never eats into that margin. The same run read 0.11 mV in both windows.
+
+41. Edge glitch through the wideband LNA
+========================================
+
+With the buffer lines shaped, the window into NB mode still read 0.54 mV in the cycle of the
+MODE edge. VBL stepped from 0 to 0.5 V within 0.2 ns, pushed 25 uA into the narrow LNA's
+grounded gate, and the kick reached the pad through the 1.35 pF DC block while the wideband LNA
+was still live, so WD fell by 0.7 mV and RFOUT rose by 1.1 mV through the buffer's wideband
+input. VBL now leaves its diode through 30 kohm with 1 pF, and NBOFF reaches the mode switches
+through 100 kohm with 0.3 pF ahead of their own 120 kohm, and the cycle of the edge reads 0.05
+mV.
+
+The wideband LNA's line is bypassed by a PMOS while WB mode is selected and released through
+200 kohm, so that WD falls early when the mode enters and rises slowly after the buffer's
+wideband gate has fallen when it leaves. WD still settles over about 300 ns as the LNA's own
+20 kohm and 2 pF bring its gate to the last 10 mV, and that tail reaches the buffer's wideband
+gate through its coupling capacitor. RFOUT in WB mode was still 42 mV above its final level
+400 ns after the edge at tt, which no window sees, and the bias wait was left at 8 cycles.
+
+42. Narrowband gain over 30 dB
+==============================
+
+With the narrow buffer input at the wideband input's current (note 38), the NB gain reached
+30.2 dB at tt and 31.6 dB at fast. The narrow input now keeps that current, so that RFOUT sits
+at the same level in both modes, and its coupling capacitor went from 0.49 to 0.11 pF, which
+divides the signal at P with the gate's 60 fF and takes about 3 dB off. The ``narrow`` bench at
+fast read 28.25 dB at most and 27.42 dB at least, with the noise figure at 7.69 dB and the
+margin at 6 codes.
+
+43. Wideband termination ending in a capacitor
 ==============================================
 
 At slow_hot the wideband noise figure reached 10.82 dB at 6.0 GHz, 10.79 dB at 4.6 GHz and
@@ -786,11 +837,11 @@ rejection at 5250 MHz of 27.6 dB, against 10.82 dB, 11.2 dB and 29.0 dB before. 
 still at 0.3 nH, a capacitor of 0.25 pF gave 9.76 dB but a return loss of 7.5 dB, and 0.7 pF
 kept the noise figure at 10.58 dB.
 
-46. Notch winding of 0.4 nH
+44. Notch winding of 0.4 nH
 ===========================
 
 The tank's share reaches the device's source through the notch winding, so a smaller winding
-passes less of it. At the 5250 setting's codes at slow_hot, with the termination of note 45,
+passes less of it. At the 5250 setting's codes at slow_hot, with the termination of note 43,
 a winding of 0.4 nH gave a noise figure of 9.36 dB and kw of 0.6 gave 9.36 dB, against 9.80 dB
 at 0.5 nH and kw 0.7. The winding went to 0.4 nH at kw 0.7, which kept more rejection at
 those codes, 28.8 dB against 27.0 dB for kw 0.6. The ``wide`` bench gave the figures below after both changes, with those before them in
@@ -829,7 +880,7 @@ The ``widespan`` bench put the notch of bank code 31 at 4854.6 MHz and of bank c
 5640.3 MHz at tt, with the 130 fF strips of ``modecap`` as they are. ``lnawide`` was not
 widened and keeps its 5 mA budget.
 
-47. Narrowband match loaded by the wideband input
+45. Narrowband match loaded by the wideband input
 =================================================
 
 On the trimmed settings the variant's narrowband return loss read 8.65 dB at slow and 8.99 dB
@@ -841,10 +892,25 @@ block and the wideband coil, and its capacitance loads the pad. The lowest loss 
 recorded attempts (``signoff/attempts/narrow_match_*.txt``) was 8.78 dB at slow, with a DC block
 of 1 pF. A switch in series with the ``lnawide`` input, open with MODE low, is the next step.
 
-50. Gate pad of the mode capacitor's switch under the Metal2 area
+46. Gate pad of the mode capacitor's switch under the Metal2 area
 =================================================================
 
 The first drawn ``modecap`` failed the kit's DRC once, at M2.d (Metal2 area at least
 0.144 um²). The switch gate is reached from the slow resistor on Metal3, and its Via2 sat on a
 0.3 by 0.3 um Metal2 pad. The pad now runs 0.5 um down toward the select logic, and the
 block is clean in DRC and LVS (``signoff run signoff/blocks.toml``).
+
+47. Processor time of an oscillating wake-up
+============================================
+
+The planted fault ``quiet_trim_past_onset`` ramps the pair two codes past onset, and its
+``quiet`` runs at the four corners took about 53 CPU-minutes of CI, since each ran the whole
+1.2 us wake-up after the oscillation had failed the row. At tt the tank passed 24 mV per cycle
+at 0.83 us and 321 mV at 0.88 us, while the quiet run's largest excursion at MIXIN after the
+first idle window was 0.78 mV. The wake-up transient now ends on an ngspice breakpoint once
+MIXIN passes 100 mV either way after the first idle window, and the cycles of the last 10 ns
+before the halt count as a window of their own. A halt whose cycles stay under 25 mV stops the
+bench with an error, so that a fast excursion cannot leave the later windows unjudged. The
+positive control halts at the same level once 10 ns past its kick, and is judged on the last
+50 ns before the halt. At tt the quiet bench fell from 8.1 to 5.9 CPU-minutes and the fault's
+run from 8.9 to 4.2 CPU-minutes, with the same 0.1854 mV on the quiet run.
