@@ -274,6 +274,72 @@ requirements, the plan and the built netlists. Its findings are the G rows below
        so that the notch spans 4.9 to 5.6 GHz.
      - Rows ``span_wide_low``, ``span_wide_high`` and ``wide_notch``.
 
+Closing the variant and drawing the RF blocks brought the K rows below. They were worked
+from the first cut's CI run and one MODE edge at fixed codes on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - K1
+     - A steered pair on one tail, its gates still moving through 40 kohm and about 0.53 pF,
+       lets the source node fall to VSS at the crossing, so the tail leaves saturation and
+       the stage crosses over like two grounded-source devices. The fall of WD also kicks
+       the incoming gate down.
+     - serious
+     - No steered pair. The handover is shaped on the two grounded-source inputs in
+       ``biasdual``, with each buffer line behind two RC sections, the outgoing line
+       released through its RC rather than clamped, and the wideband LNA released slowly
+       (design notes 40 and 41).
+     - Row ``mode_change`` and ``make modeedge``, one MODE edge each way at every corner.
+   * - K2
+     - At slow_hot the steered pair's stack of tail, device and hot load needs the gate at
+       1.02 to 1.07 V, above what the mirrored lines reach.
+     - serious
+     - The shaped handover has no tail. Its slow_hot stack is the live device and the load
+       alone, written as a budget in design note 40.
+     - Rows ``narrow_gain`` and ``wide_gain`` at slow_hot.
+   * - K3
+     - ``lnawide`` at 7 mA needs a 64 ohm load and loses about 2.7 dB of wideband gain at
+       slow_hot, wider devices add about 130 fF at the gate, and the tank's share of the
+       noise is not reduced by gm.
+     - serious
+     - The termination ends in a series capacitor and the wideband coil is 0.8 nH (design
+       note 43), and the notch winding is 0.4 nH (note 44). ``lnawide`` was not widened and
+       keeps 5 mA.
+     - Rows ``wide_nf``, ``wide_gain``, ``wide_match``, ``wide_rejection`` and
+       ``narrow_match`` at every corner. ``narrow_match`` is missed at slow and fast and
+       stands in ``signoff/pending`` after three recorded attempts (note 45).
+   * - K4
+     - Six configurations for six drawn blocks, each with a whole-circuit trim, and a fault
+       that reruns an oscillating 1.2 us wake-up at four corners do not fit 110 min on
+       2 cores.
+     - serious
+     - One ``signoff/blocks.toml`` for the drawn blocks, each row on a short bench of its
+       block alone. A wake-up transient ends on a breakpoint once MIXIN passes 100 mV after
+       the first window, and the positive control halts at the same level (note 47).
+     - The processor and wall time that ``.ci/run`` prints on 2 cores.
+   * - K5
+     - A fault that patches a drawn block's schematic moves no figure once the benches
+       simulate the block as extracted.
+     - serious
+     - The fault of ``modecap``, its first drawn block, patches its layout script with
+       ``build = "make layout"``. ``buffer_device_cut`` stays a patch to the buffer's
+       schematic while the buffer is not drawn, and moves to its layout script with it.
+     - Faults ``modecap_strip_open`` in ``signoff/blocks.toml`` and ``buffer_device_cut`` in
+       ``signoff/bucina.toml``.
+   * - K6
+     - A bypassed source of a steered pair gives the live gate a conductance of about
+       -gm·Cgs/Cs above 1 GHz, so the input's real part turns negative from 1 to 4 GHz.
+     - moderate
+     - None needed, since no steered pair was built and the buffer's sources stay on VSS.
+     - Row ``wide_input`` at every corner.
+
 2. Noted, not changed
 =====================
 
