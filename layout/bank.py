@@ -94,10 +94,10 @@ def draw_logic(drawing, layout, row_bottom, switch_bottom):
 # ------------------------------------------------------------------------------
 # Switch, bias resistors and MIM strips of one bit
 # ------------------------------------------------------------------------------
-def draw_switch(drawing, layout, bit, switch_bottom):
-    fingers = FINGERS[bit]
-    length  = fingers * FINGER_PITCH + 0.3
-    height  = max(length, STRIP_HEIGHT + 1.2)
+def draw_switch_device(drawing, layout, fingers, switch_bottom, strip_height=STRIP_HEIGHT):
+    """Switch with its strips on two buses and its gate contacted below; returns its height."""
+    length = fingers * FINGER_PITCH + 0.3
+    height = max(length, strip_height + 1.2)
 
     # fingers run along x so that every source and drain strip spans the axis
     switch = kit.device(layout, "nmos", w=f"{fingers * FINGER_WIDTH:g}u", l="0.13u", ng=fingers)  # on resistance of the bit
@@ -119,20 +119,30 @@ def draw_switch(drawing, layout, bit, switch_bottom):
     drawing.box("Via1", -0.095, switch_bottom - 0.395, 0.095, switch_bottom - 0.205)
 
     # switch nodes, one bus a side, up to the bottom plates
-    rows = STRIPS[bit]
-    centres = [height / 2] if len(rows) == 1 else [height / 4, 3 * height / 4]
-    feet = [round(switch_bottom + centre - STRIP_HEIGHT / 2, 3) for centre in centres]
     drawing.pair("Metal1", -2.7, switch_bottom, -1.7, switch_bottom + height)
     for x0, x1 in ((-2.7, -1.7), (1.7, 2.7)):
         drawing.stack(x0, switch_bottom + 0.1, x1, switch_bottom + height)
-    for foot in feet:
-        drawing.pair("Metal5", -MIM_INNER + 0.5, foot - 0.5, -1.7, foot + STRIP_HEIGHT + 0.5)
+    return height
 
-    # bias resistors beside the buses, nand output at the foot and switch node at the head
+
+def draw_bias_resistors(drawing, layout, switch_bottom):
+    """Bias resistors beside the buses, nand output at the foot and switch node at the head."""
     foot = switch_bottom - SWITCH_Y + RESISTOR_Y
     for x in (-3.9, 3.4):
         drawing.place(kit.device(layout, "rhigh", w="0.5u", l="8u"), x, foot)                  # 24 kohm off-state bias
     drawing.pair("Metal1", -3.88, foot + 8.15, -2.7, foot + 8.41)
+
+
+def draw_switch(drawing, layout, bit, switch_bottom):
+    height = draw_switch_device(drawing, layout, FINGERS[bit], switch_bottom)
+
+    # bottom plates on the switch node
+    rows = STRIPS[bit]
+    centres = [height / 2] if len(rows) == 1 else [height / 4, 3 * height / 4]
+    feet = [round(switch_bottom + centre - STRIP_HEIGHT / 2, 3) for centre in centres]
+    for foot in feet:
+        drawing.pair("Metal5", -MIM_INNER + 0.5, foot - 0.5, -1.7, foot + STRIP_HEIGHT + 0.5)
+    draw_bias_resistors(drawing, layout, switch_bottom)
 
     # MIM strips, the bottom plate on the switch node and the top plate to the rail
     for width, bottom in zip(rows, feet):

@@ -9,8 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit                                                             # noqa: E402
 from kit import db                                                     # noqa: E402
 import bank                                                            # noqa: E402
-from bank import COLUMNS, FINGER_PITCH, FINGER_WIDTH, MIM_INNER, RAIL  # noqa: E402
-from bank import NMOS_Y, PMOS_Y, RESISTOR_Y, SWITCH_Y, TAP_Y           # noqa: E402
+from bank import COLUMNS, MIM_INNER, RAIL                              # noqa: E402
+from bank import NMOS_Y, PMOS_Y, SWITCH_Y, TAP_Y                       # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Floorplan
@@ -125,40 +125,12 @@ def draw_slow_resistor(drawing, layout, switch_bottom):
 # Switch, bias resistors and MIM strips
 # ------------------------------------------------------------------------------
 def draw_switch(drawing, layout, switch_bottom):
-    length = FINGERS * FINGER_PITCH + 0.3
-    height = max(length, STRIP_HEIGHT + 1.2)
+    height = bank.draw_switch_device(drawing, layout, FINGERS, switch_bottom, STRIP_HEIGHT)     # 22 ohm on
 
-    # fingers run along x so that every source and drain strip spans the axis
-    switch = kit.device(layout, "nmos", w=f"{FINGERS * FINGER_WIDTH:g}u", l="0.13u", ng=FINGERS)  # 22 ohm on
-    drawing.place(switch, FINGER_WIDTH / 2, switch_bottom, rotation=90)
-
-    # the PCell leaves its strips unstrapped, so each one runs out to its bus
-    for strip in range(FINGERS + 1):
-        bottom = switch_bottom + 0.07 + strip * FINGER_PITCH
-        x0, x1 = (-1.75, -0.9) if strip % 2 == 0 else (0.9, 1.75)
-        drawing.box("Metal1", x0, bottom, x1, bottom + 0.16)
-
-    # gate bars on both sides, contacted below the first finger
-    last_finger = switch_bottom + 0.34 + (FINGERS - 1) * FINGER_PITCH + 0.13
-    for x0, x1 in ((-1.48, -1.18), (1.18, 1.48)):
-        drawing.box("GatPoly", x0, switch_bottom - 0.45, x1, last_finger)
-    drawing.box("GatPoly", -1.48, switch_bottom - 0.45, 1.48, switch_bottom - 0.15)
-    drawing.box("Cont", -0.08, switch_bottom - 0.38, 0.08, switch_bottom - 0.22)
-    drawing.box("Metal1", -0.15, switch_bottom - 0.45, 0.15, switch_bottom - 0.15)
-    drawing.box("Via1", -0.095, switch_bottom - 0.395, 0.095, switch_bottom - 0.205)
-
-    # switch nodes, one bus a side, up to the bottom plates
+    # bottom plates on the switch node
     foot = round(switch_bottom + height / 2 - STRIP_HEIGHT / 2, 3)
-    drawing.pair("Metal1", -2.7, switch_bottom, -1.7, switch_bottom + height)
-    for x0, x1 in ((-2.7, -1.7), (1.7, 2.7)):
-        drawing.stack(x0, switch_bottom + 0.1, x1, switch_bottom + height)
     drawing.pair("Metal5", -MIM_INNER + 0.5, foot - 0.5, -1.7, foot + STRIP_HEIGHT + 0.5)
-
-    # bias resistors beside the buses, nand output at the foot and switch node at the head
-    resistor_foot = switch_bottom - SWITCH_Y + RESISTOR_Y
-    for x in (-3.9, 3.4):
-        drawing.place(kit.device(layout, "rhigh", w="0.5u", l="8u"), x, resistor_foot)     # 24 kohm off-state bias
-    drawing.pair("Metal1", -3.88, resistor_foot + 8.15, -2.7, resistor_foot + 8.41)
+    bank.draw_bias_resistors(drawing, layout, switch_bottom)
 
     # MIM strips, the bottom plate on the switch node and the top plate to the rail
     for side in (-1, 1):
