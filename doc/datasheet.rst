@@ -945,7 +945,7 @@ drawn core, the reference and the sequencer. ``bucina`` itself is unchanged.
 -----------
 
 The notch comes from the same tank. The transformer gains a third winding, the notch winding
-(0.5 nH, Q of 10, coupled by 0.7 to the whole secondary and by 0.5 to the primary), which is
+(0.4 nH, Q of 10, coupled by 0.7 to the whole secondary and by 0.5 to the primary), which is
 the source degeneration of the wideband device. Away from the tank's resonance the winding is
 a small inductance and the device amplifies. At resonance the tank reflects a large real
 impedance into the winding, the device's effective transconductance collapses, and the gain
@@ -968,23 +968,35 @@ sits in series with a winding. The blocks added to ``bucina`` are listed next.
        120 ohm and a 2 nH peaking coil, biased at 32 times its replica's 150 uA
    * - ``modeswitch``
      - in wideband mode a 20 um switch grounds the narrow LNA's gate, so that its input branch
-       becomes a shunt inductance, and a 40 um switch connects a 90 ohm shunt termination, both
-       gates driven from NBOFF through 120 kohm
+       becomes a shunt inductance, and a 40 um switch connects a shunt termination of 90 ohm
+       in series with 0.33 pF, both gates driven from NBOFF through 120 kohm
    * - ``modecap``
      - two 130 fF MIM strips across the tank with a 32 um switch between them, on in wideband
-       mode, built as a bank bit
+       mode, drawn as a bank bit (section 11.6)
    * - ``bufferdual``
-     - the buffer's 30 um input device from P and a 40 um one from WD, each biased only in its
-       own mode and both at 2.7 mA, on a shared 120 ohm load with a 2.5 nH peaking coil
+     - the buffer's 30 um input device from P through 0.11 pF and a 40 um one from WD through
+       0.49 pF, each biased only in its own mode and both at 2.7 mA, on a shared 120 ohm load
+       with a 2.5 nH peaking coil
    * - ``biasdual``
-     - the bias block with mirrors for VBW and VBBW, mode selects that pull the idle lines to
-       VSS, and the NBOFF driver of ``modeswitch``, with VBN the same in both modes
+     - the bias block with mirrors for VBW and VBBW, mode selects that release the idle lines
+       to VSS through RC sections, and the NBOFF driver of ``modeswitch``, with VBN the same in
+       both modes
 
-A 0.3 nH coil between RFIN and the wideband stage absorbs part of the pad's and the gate's
-capacitance at 10 GHz. The narrow input coil Lg was swept from 3.5 to 3.9 nH on the variant
-at tt, slow and fast, at fixed bank codes near the three channels. The worst narrowband
-return loss over 5.15 to 5.35 GHz was 9.8 dB at 3.76 nH, the value of ``bucina``, and 10.6 dB
-at 3.9 nH. The narrowband match has no row on the variant, and this cut keeps 3.76 nH.
+A 0.8 nH coil between RFIN and the wideband stage cancels the termination's capacitor above
+6 GHz. The termination ends in that capacitor so that it loads the input less below the
+notch, where its own noise counts most, and the notch winding is 0.4 nH so that it couples
+less of the tank's noise into the device's source (design notes 43 and 44). The narrow input
+coil Lg stays at 3.76 nH, the value of ``bucina``. On the trimmed settings Lg trades the
+narrowband return loss at slow against that at fast, and the two meet near 8.8 dB, under the
+9 dB of the row ``narrow_match`` (design note 45).
+
+At a mode change the buffer's two inputs hand the shared load over. Each buffer line leaves
+its replica diode through two RC sections ahead of the gate's own RC, the clamp of an idle
+line sits at the diode, so that the outgoing gate is released through the sections, and the
+wideband LNA's line is released slowly. RFOUT still rises while neither input conducts, but
+over about 60 ns, and MIXIN, which sees RFOUT through 1 pF, reads its curvature rather than
+its level (design notes 40 and 41). The narrow input's 0.11 pF coupling capacitor keeps the
+narrowband gain under 30 dB at every corner (design note 42).
 
 11.2 Ports and modes
 --------------------
