@@ -73,6 +73,17 @@ def word_points(changes, bit, rail, edge=CLOCK_EDGE):
     return points
 
 
+def rf_lines(tone=0.0, frequency=5.25e9):
+    """Source, pad with the kit's ESD pair, and the mixer's load on RFOUT."""
+    return [f"vsource  emf 0 dc 0 sin(0 {tone:.6e} {frequency:.6e})",
+            "rsource  emf pad 50",
+            "xesdvdd  vdd pad 0 diodevdd_2kv",
+            "xesdvss  vdd pad 0 diodevss_2kv",
+            "cmixer   rfout mixin 1p",
+            "cmixload mixin 0 150f",
+            "rmixload mixin 0 2k"]
+
+
 # ------------------------------------------------------------------------------
 # Kicks and idle windows
 # ------------------------------------------------------------------------------
@@ -288,14 +299,7 @@ class Wake:
                 else:
                     lines.append(f"v{net} {net} 0 {pwl(word_points(word, bit, vdd_dig))}")
 
-        # RF source, pad and load
-        lines.append(f"vsource  emf 0 dc 0 sin(0 {self.tone:.6e} {self.frequency:.6e})")
-        lines += ["rsource  emf pad 50",
-                  "xesdvdd  vdd pad 0 diodevdd_2kv",
-                  "xesdvss  vdd pad 0 diodevss_2kv",
-                  "cmixer   rfout mixin 1p",
-                  "cmixload mixin 0 150f",
-                  "rmixload mixin 0 2k"]
+        lines += rf_lines(self.tone, self.frequency)
 
         # sequencer or fixed codes
         if self.cells is not None:

@@ -914,3 +914,13 @@ bench with an error, so that a fast excursion cannot leave the later windows unj
 positive control halts at the same level once 10 ns past its kick, and is judged on the last
 50 ns before the halt. At tt the quiet bench fell from 8.1 to 5.9 CPU-minutes and the fault's
 run from 8.9 to 4.2 CPU-minutes, with the same 0.1854 mV on the quiet run.
+
+48. Fault patch left behind by the bias block
+=============================================
+
+The CI run of commit 74f716f failed in ``signoff/dual.toml`` at the planted fault
+``modeswitch_polarity``, whose patch names the NBOFF driver's lines of ``biasdual``. The
+shaped handover moved that driver onto a new net, ``nbdrive``, ahead of the RC into NBOFF, so
+the patch no longer applied and the fault could not be planted. The patch now swaps the
+select line of the driver on ``nbdrive``, which still gives the mode switches the opposite
+polarity of MODE.

@@ -14,8 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
 from blocks import CORNERS, EXTRACTED_CORE                            # noqa: E402
-from bucina import measure, ngspice, trim                              # noqa: E402
-from bucina.wake import pwl                                            # noqa: E402
+from bucina import measure, ngspice, trim, wake                        # noqa: E402
 
 BANK       = 14               # codes of the first edge run, as the sequencer holds them at a mode change
 QCODE      = 0
@@ -43,16 +42,10 @@ def circuit(vdd, temp):
              "rsupply  vddsource vdd 0.5",
              f"venable  en 0 dc {vdd}",
              f"vqon     qon 0 dc {vdd}",
-             f"vmode    mode 0 {pwl(mode)}",
+             f"vmode    mode 0 {wake.pwl(mode)}",
              f"ireference vdd iref {trim.reference_current(temp):.6e}",
              "rreference vdd iref 1meg",
-             "vsource  emf 0 dc 0",
-             "rsource  emf pad 50",
-             "xesdvdd  vdd pad 0 diodevdd_2kv",
-             "xesdvss  vdd pad 0 diodevss_2kv",
-             "cmixer   rfout mixin 1p",
-             "cmixload mixin 0 150f",
-             "rmixload mixin 0 2k"]
+             *wake.rf_lines()]
     for name, word in (("qcode", QCODE), ("bank", BANK)):
         for bit in range(4, -1, -1):
             lines.append(f"v{name}{bit} {name}{bit} 0 dc {vdd if (word >> bit) & 1 else 0}")
@@ -106,10 +99,7 @@ def run(corner):
     if table.exists():
         table.unlink()
     ngspice.run(text, folder, "modeedge", timeout=7200)
-    data = ngspice.read_table(table)
-    time = data["time"]
-    keep = np.concatenate(([True], np.diff(time) > 0))
-    data = {name: values[keep] for name, values in data.items()}
+    data = wake.unique_times(ngspice.read_table(table))
     rows = []
     for name, edge, end in (("to_wb", edges[0], edges[1]), ("to_nb", edges[1], stop)):
         rows.append((corner, name, *edge_figures(data["time"], data["v(mixin)"], data["v(rfout)"], edge, end)))
