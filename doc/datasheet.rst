@@ -972,7 +972,7 @@ sits in series with a winding. The blocks added to ``bucina`` are listed next.
        in series with 0.33 pF, both gates driven from NBOFF through 120 kohm
    * - ``modecap``
      - two 130 fF MIM strips across the tank with a 32 um switch between them, on in wideband
-       mode, drawn as a bank bit (section 11.6)
+       mode, drawn as a bank bit (section 11.5)
    * - ``bufferdual``
      - the buffer's 30 um input device from P through 0.11 pF and a 40 um one from WD through
        0.49 pF, each biased only in its own mode and both at 2.7 mA, on a shared 120 ohm load
@@ -1031,7 +1031,9 @@ highest gain within ft ± 10 MHz. The bank code is the one whose notch is neares
 noise figure, return loss, input resistance and power are taken at the 5250 setting, and
 the input resistance from 1 to 20 GHz.
 
-The settings at tt from ``make dualplot`` are listed next.
+The settings at tt from ``make dualplot`` on the first cut of the variant are listed next. It
+was not run again on this design, whose wideband input, notch winding and buffer have changed
+since, and the bank codes of the CI run differ from these by one to three.
 
 .. list-table::
    :header-rows: 1
@@ -1071,115 +1073,395 @@ shown beside the narrowband response of the same run.
 
 .. image:: figures/dual_response_tt.png
 
-11.4 Results at tt
-------------------
+11.4 Results
+------------
 
-The rows of the variant stand in ``signoff/dual.toml``, on the extracted core with the other
-blocks as transistor-level schematics with estimated wire loads. Its benches are ``narrow``
-(MODE low), ``widespan``, ``wide``, ``dualpd`` and ``modechange``. The figures at tt below
-come from the CI run of ``signoff run signoff/dual.toml``, and the power-down current from its
-``dualpd`` bench at fast, its only corner. The same figures came from ``signoff sim`` of each
-bench alone.
+The rows of the variant stand in ``signoff/dual.toml``, on the extracted core and the
+extracted ``modecap`` with the other blocks as transistor-level schematics with estimated wire
+loads. Its benches are ``narrow`` (MODE low), ``narrowmargin``, ``widespan``, ``wide``,
+``dualpd`` and ``modechange``. The figures below come from the eight-core CI run of commit
+ae04bfb, whose run of ``signoff/dual.toml`` ended ``SIGNOFF OPEN`` with the narrowband return
+loss at fast in ``signoff/pending``. A row with one corner was run at that corner alone.
 
 .. list-table::
    :header-rows: 1
-   :widths: 58 22 20
+   :widths: 40 16 11 11 11 11
 
    * - Row
      - Limit
      - tt
+     - slow
+     - slow_hot
+     - fast
    * - loaded Q after trim, MODE low, lowest channel
      - at least 40
-     - 40.12
-   * - centre error at 5170, 5250 and 5330 MHz, MODE low (MHz)
+     - 43.31
+     - 43.35
+     - 42.24
+     - 40.91
+   * - centre error at 5170 MHz, MODE low (MHz)
      - at most 20
-     - 9.2, 10.7, 11.2
+     - 11.2
+     - 10.3
+     - 5.8
+     - 0.9
+   * - centre error at 5250 MHz, MODE low (MHz)
+     - at most 20
+     - 9.3
+     - 6.2
+     - 1.9
+     - 11.5
+   * - centre error at 5330 MHz, MODE low (MHz)
+     - at most 20
+     - 8.0
+     - 1.7
+     - 7.5
+     - 2.2
    * - gain to MIXIN at centre, MODE low, lowest channel (dB)
      - at least 10
-     - 29.91
+     - 27.12
+     - 24.82
+     - 24.42
+     - 27.32
+   * - highest gain of the three channels, MODE low (dB), no row
+     - at most 30 in the plan
+     - 27.35
+     - 25.04
+     - 24.69
+     - 28.14
    * - noise figure at centre, MODE low, highest channel (dB)
      - at most 10
-     - 6.44
+     - 6.63
+     - 5.98
+     - 9.23
+     - 7.73
    * - Q-40 code below onset, MODE low (codes)
      - at least 2
-     - 7
+     - 6
+     - 6
+     - 8
+     - 6
+   * - return loss over 5.15 to 5.35 GHz, MODE low (dB)
+     - at least 9
+     - 13.03
+     - 9.18
+     - 12.39
+     - 8.91, missed
    * - active power, MODE low (mW)
      - at most 18
      - 6.24
+     -
+     -
+     -
    * - notch of bank code 31, MODE high (MHz)
      - at most 4900
-     - 4857.3
+     - 4872.2
+     -
+     -
+     -
    * - notch of bank code 0, MODE high (MHz)
      - at least 5600
-     - 5642.9
+     - 5669.2
+     -
+     -
+     -
    * - lowest gain over the passbands, MODE high (dB)
      - at least 8
-     - 12.65
+     - 13.68
+     - 11.59
+     - 10.22
+     - 12.19
    * - rejection over ft ± 10 MHz, lowest channel (dB)
      - at least 20
-     - 29.94
+     - 23.47
+     - 21.68
+     - 22.27
+     - 24.23
+   * - depth at the notch's own centre, lowest channel (dB), no row
+     -
+     - 35.12
+     - 39.73
+     - 37.41
+     - 36.29
    * - notch centre error, largest channel (MHz)
      - at most 20
-     - 4.78
+     - 12.7
+     - 13.5
+     - 11.3
+     - 8.1
    * - return loss over 3.1 to 10.6 GHz, MODE high (dB)
      - at least 10
-     - 12.16
+     - 11.12
+     - 11.39
+     - 12.68
+     - 10.96
    * - noise figure over the passbands, MODE high (dB)
      - at most 10
-     - 9.16
+     - 7.59
+     - 7.24
+     - 9.49
+     - 8.43
    * - Q code below wideband onset (codes)
      - at least 2
      - 21
+     - 25
+     - 10
+     - 15
    * - lowest input resistance from 1 to 20 GHz, MODE high (ohm)
      - at least 0
-     - 30.4
+     - 27.1
+     - 29.4
+     - 34.4
+     - 28.4
    * - active power, MODE high (mW)
      - at most 18
-     - 11.30
-   * - power-down current at fast (uA)
+     - 11.35
+     -
+     -
+     -
+   * - power-down current (uA)
      - at most 5
-     - 3.15
+     -
+     -
+     -
+     - 3.30
    * - failures of a mode change under the sequencer
      - at most 0
-     - 3, missed
+     - 0
+     -
+     -
+     -
 
-The depth of the notch at its own centre is at least 45.6 dB below the lowest passband gain
-at tt. No Q code reaches wideband onset at any corner. The power-down current at fast is
-within the plan's budget of 3.3 uA. Of it, 1.93 uA is the analog part, 0.11 uA the header,
-0.37 uA the clock pin and 0.73 uA the clock buffer.
+The mismatch run with MODE low (row ``narrow_margin_mc``, 30 fixed seeds at tt process and
+1.08 V) kept the Q-40 code 6 to 7 codes below onset at -40 C and 7 to 8 codes at 105 C, against
+a limit of 2. No Q code reaches wideband onset at any corner. The power-down current at fast is
+3.30 uA against the limit of 5 uA.
+
+The narrowband return loss misses at fast by 0.09 dB. The idle wideband device's gate couples
+the notch winding and the tank to RFIN and loads the pad, and Lg trades the return loss at slow
+against that at fast (design note 45). Three recorded attempts (Lg from 3.5 to 4.2 nH, a
+smaller wideband input seen from RFIN, and a 1 pF DC block on ``lnawide``) did not close it. A
+switch in series with the wideband input, open with MODE low, has not been tried.
 
 The ``modechange`` bench wakes the variant in NB mode at the 5250 setting under the sequencer
-(RTL in ``d_cosim``), then changes to WB mode and back twice in one transient of 3.76 us, with
-the quiet bench's kicks. In the first round QTRIMW and QTRIM are written 1 us after MODEIN, in
-the second before it, and BANKIN goes with MODEIN in both. Every step ended with the QON,
-MODE, BANK and QCODE asked, and the positive control grew to 445 mV. Three windows read 4.12,
-1.58 and 4.20 mV against the limit of 1 mV, each the one in which MODE changes, and every other
-window stayed under 0.53 mV. The row is missed and stands in ``signoff/pending`` after three
-recorded attempts (design note 39).
+(RTL in ``d_cosim``), then changes to WB mode and back twice in one transient, with the quiet
+bench's kicks. In the first round QTRIMW and QTRIM are written 1 us after MODEIN, in the
+second before it, and BANKIN goes with MODEIN in both. At tt, its row's only corner, every
+step ended with the QON, MODE, BANK and QCODE asked and no window exceeded 1 mV. The bench was
+also run once at slow_hot and at fast with ``signoff sim signoff/dual.toml modechange``, and
+its results are listed next.
 
-11.5 Other corners
-------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
 
-Every row of ``narrow``, ``wide`` and ``widespan`` was also run at slow, slow_hot and fast.
-Every narrowband row holds at every corner. In wideband mode the noise figure over the
-passbands is 10.82 dB at slow_hot and 10.46 dB at fast, over its limit of 10 dB. The highest
-points are the passband edges next to the notch, 4.6 and 6.0 GHz, where the notch winding
-couples the tank's own noise into the device's source, and 3.1 GHz. Both misses stand in
-``signoff/pending``. Every other wideband row holds at every corner. The lowest wideband gain
-is 10.01 dB at slow_hot and the lowest rejection 24.8 dB at slow_hot.
+   * - Corner
+     - Failures
+     - Largest window, to WB (mV)
+     - Largest window, to NB (mV)
+     - Processor time (min)
+   * - slow_hot
+     - 0
+     - 0.374
+     - 0.197
+     - 28.9
+   * - fast
+     - 1
+     - 0.372
+     - 1.731
+     - 25.8
+
+The failure at fast is the first window after the change to NB mode in the round whose trim
+words follow MODEIN, and every other window at fast stayed under 0.75 mV. The row is set at tt
+alone, so this miss gates nothing, and it stands in ``signoff/pending`` as an open item.
+
+One MODE edge each way at fixed codes (bank 14, Q code 0, extracted core, the other blocks as
+schematics) is run by ``make modeedge``. It prints the largest per-cycle amplitude at MIXIN in
+the 50 ns after each edge and after that, and RFOUT's level before the edge, its largest
+excursion, its final level 400 ns after the edge and the time it took to settle within 2 mV.
+The tt row comes from ``python3 tools/modeedge.py tt`` on this design, and the other corners
+from ``make modeedge`` on the handover's cells before the wideband input and ``modecap`` were
+merged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 13 13 13 13 13 13
+
+   * - Corner
+     - Edge
+     - Window (mV)
+     - After (mV)
+     - RFOUT (V)
+     - Excursion (mV)
+     - Final (V)
+     - Settled (ns)
+   * - tt
+     - to WB
+     - 0.146
+     - 0.069
+     - 0.857
+     - 334.0
+     - 0.900
+     - not in 400
+   * - tt
+     - to NB
+     - 0.150
+     - 0.063
+     - 0.895
+     - 284.2
+     - 0.857
+     - 297.7
+   * - slow
+     - to WB
+     - 0.057
+     - 0.040
+     - 0.833
+     - 245.9
+     - 0.930
+     - not in 400
+   * - slow
+     - to NB
+     - 0.059
+     - 0.026
+     - 0.927
+     - 151.6
+     - 0.839
+     - 370.2
+   * - slow_hot
+     - to WB
+     - 0.106
+     - 0.068
+     - 0.721
+     - 345.5
+     - 0.764
+     - not in 400
+   * - slow_hot
+     - to NB
+     - 0.107
+     - 0.056
+     - 0.758
+     - 288.1
+     - 0.722
+     - 320.6
+   * - fast
+     - to WB
+     - 0.373
+     - 0.029
+     - 0.877
+     - 399.6
+     - 0.878
+     - 373.7
+   * - fast
+     - to NB
+     - 0.311
+     - 0.032
+     - 0.877
+     - 319.8
+     - 0.877
+     - 180.8
+
+Into WB mode RFOUT has not settled 400 ns after the edge at tt, slow and slow_hot, because WD
+settles slowly as the wideband LNA's gate reaches its final bias, and that reaches the buffer's
+wideband gate through its coupling capacitor. No window sees it.
+
+11.5 Drawn mode capacitor
+-------------------------
+
+``modecap`` is drawn by ``layout/modecap.py`` as a bank bit, on the helpers of
+``layout/kit.py`` and the switch and resistor drawing that it shares with ``layout/bank.py``.
+The two 19.6 by 4.35 um MIM strips sit symmetric about the TP/TN axis with the 16-finger
+switch between them. The select logic and the two 24 kohm bias resistors sit below the
+switch, and the 260 kohm gate resistor lies in four rows of 20 um below them. TP and TN are
+TopMetal2 rails over the strips with their ports at the north edge, the side that faces the
+core, and MODE, EN, VDD and VSS are Metal2 ports at the west edge. The block is 51.8 by
+23.5 um.
+
+.. image:: figures/modecap_layout.png
+
+The drawn blocks have their own configuration, ``signoff/blocks.toml``, which runs DRC, LVS,
+capacitance extraction and each block's row on a short bench of the block alone. The bench
+``modecapblock`` (``benches/blocks/modecap.sp``) holds MODE and EN high with ideal sources and
+drives TP and TN differentially. Its row compares the capacitance across TP and TN at
+5.25 GHz with the 64.74 fF of the schematic whose 130 fF strips centred the notch span
+(design note 36). The results of ``signoff run signoff/blocks.toml`` in the CI run of this
+design, which ended ``SIGNOFF PASS``, are given next.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Check
+     - Limit
+     - Result
+   * - DRC with the kit's rules, antennas aside
+     - no violation
+     - no violation
+   * - LVS against ``cells/modecap.spice``
+     - match
+     - 15 devices and 6 ports match
+   * - wiring capacitance that extraction found
+     -
+     - 52.3 fF
+   * - capacitance across TP and TN at 5.25 GHz, from 64.74 fF (tt)
+     - at most 10 %
+     - 2.49 %, 66.35 fF
+   * - planted fault ``modecap_strip_open``
+     - caught
+     - caught by LVS
+
+The capacitance that extraction found on the block's nodes is listed next, beside the
+estimated wire load that it replaced in the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Node
+     - Extracted (fF)
+     - Estimated before (fF)
+   * - switch node on the TP side to VSS
+     - 4.71
+     - 5
+   * - switch node on the TN side to VSS
+     - 4.32
+     - 5
+   * - between the two switch nodes
+     - 4.23
+     - none
+   * - TP and TN, each to VSS
+     - 2.26
+     - none
+   * - TP and TN, each to its strip's switch node
+     - 0.93
+     - none
+   * - gate node to each switch node
+     - 0.85 to 0.94
+     - none
+
+In ``signoff/dual.toml`` the block has its layout key with ``parasitics = "c"``, so every
+extracted row of the variant simulates it as drawn. The planted fault ``modecap_strip_open``
+draws the Metal5 bridge to the TP strip's bottom plate on the wrong side, which leaves that
+strip unconnected, and LVS catches it.
 
 12. Verification status
 =======================
 
-Every row of the specification is met in the CI run at every corner it names, on the views
-given in section 4. The run caught the eight planted faults, each a patch applied to a copy.
-The pair's gate on its own drain and the open tail strap were caught by the core's LVS, a
-wake-up trimmed past onset by ``quiet``, and the three sequencer faults by its bench, the
-third of them a ramp toward QTRIM whatever the mode. The buffer's input device cut to 2 um
-was caught by the ``model`` bench's gain row, and the mode switches of the variant driven
-with the wrong polarity by the ``wide`` bench's return loss row.
+Every row of ``bucina`` and of the drawn core is met in the CI run at every corner it names, on
+the views given in section 4, and every row of the variant but its narrowband return loss at
+fast, which stands in ``signoff/pending``. The run caught the nine planted faults, each a patch
+applied to a copy. The pair's gate on its own drain and the open tail strap were caught by the
+core's LVS, a wake-up trimmed past onset by ``quiet``, and the three sequencer faults by its
+bench, the third of them a ramp toward QTRIM whatever the mode. The buffer's input device cut
+to 2 um was caught by the ``model`` bench's gain row, the mode switches of the variant driven
+with the wrong polarity by the ``wide`` bench's return loss row, and the open strip of
+``modecap`` by its LVS.
+
+A wake-up transient that has failed ends early. Once MIXIN passes 100 mV after the first idle
+window, an ngspice breakpoint stops the run, and the cycles of the last 10 ns count as a window
+(design note 47).
 
 Some checks were not made. The noise figure is from ``.noise`` on the small-signal circuit.
-The extraction is capacitance only. The variant's new blocks are schematics with estimated
-wire loads and are not drawn, and its model covers ``bucina`` alone. The rows of the variant
-missed at corners other than tt stand in ``signoff/pending`` with their figures.
+The extraction is capacitance only. Of the variant's new blocks only ``modecap`` is drawn, the
+others are schematics with estimated wire loads, and the model covers ``bucina`` alone. The
+mode-change row is judged at tt, and its miss at fast, run outside CI, stands in
+``signoff/pending``.

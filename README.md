@@ -72,11 +72,14 @@ The drawn core has its own configuration, `signoff/core.toml`, whose run ends `S
 It found no DRC violation, matched the layout to the schematic, and its `span` bench put the
 centre of bank code 31 at 4857.4 MHz and of bank code 0 at 5642.5 MHz at tt, against limits of
 at most 4900 and at least 5600 MHz. The kit's antenna deck (`make antenna`, in CI) found no
-violation on the core. Eight planted faults were caught. The pair's gate on its own drain and
-the open tail strap were caught by the core's LVS, a wake-up trimmed past onset by the `quiet`
-bench, and the three sequencer faults by its bench, the third a ramp toward QTRIM whatever the
-mode. The buffer's input device cut to 2 um was caught by the model bench's gain row, and the
-variant's mode switches driven with the wrong polarity by the `wide` bench's return loss row.
+violation on the core. Eight planted faults of `bucina`, `core` and `dual` were caught. The
+pair's gate on its own drain and the open tail strap were caught by the core's LVS, a wake-up trimmed past onset by
+the `quiet` bench, and the three sequencer faults by its bench, the third a ramp toward QTRIM
+whatever the mode. The buffer's input device cut to 2 um was caught by the model bench's gain
+row, and the variant's mode switches driven with the wrong polarity by the `wide` bench's
+return loss row. The drawn `modecap` has its own configuration, `signoff/blocks.toml`, whose
+run ends `SIGNOFF PASS` with its capacitance row at 2.49 % against 10 % and its planted open
+strip caught by LVS.
 
 The gain to MIXIN is 27.1 dB at tt and 28.4 dB at fast, within the plan's budget of 30 dB. It
 is held above 25 dB because at 25 dB the tank's own noise pushed the noise figure at slow_hot
@@ -87,18 +90,18 @@ The power-down current at fast is 2.56 uA against the plan's budget of 3.3 uA, w
 fast (`signoff sim signoff/bucina.toml pd --corner fast`) on the committed sequencer, routed
 again by `make flow`, gave the same 2.56 uA.
 
-The cost of CI is given next, as printed by `.ci/run` (user and system time of every process)
-for two clean clones of commit 175e228, each with an empty HOME. The two ran at the same time
-on disjoint cores, so the larger run had six cores, and no run on all eight was made for this
-commit. Both ended green with the results above.
+The cost of CI is given next, as printed by `.ci/run` (user and system time of every process).
+The eight-core run is a clean clone of commit ae04bfb with a copy of the shared folder beside
+it and an empty HOME, and it ended green with the results above and below. No two-core run of
+that commit was made. The two-core run of commit 74f716f, started at the same time as a
+four-core run on other cores, stopped after 95 min of wall time at a planted fault of the
+variant whose patch no longer applied (design note 48), so it printed no processor time and
+stands in `signoff/pending`.
 
 | Run | Cores | Processor time | Wall time |
 |---|---|---|---|
-| `taskset -c 2-7 bash .ci/run` | 6 | 153 CPU-minutes | 79 min |
-| `taskset -c 0,1 bash .ci/run` | 2 | 155 CPU-minutes | 106 min |
-
-Of the 79 minutes on six cores, the variant's configuration took 27, nearly all of it the
-`modechange` bench's single transient (25 CPU-minutes).
+| `bash .ci/run` | 8 | 155 CPU-minutes | 64 min |
+| `taskset -c 0,1 bash .ci/run` of 74f716f, stopped at the variant's faults | 2 | not printed | 95 min to the stop |
 
 ## Dual-mode variant
 
@@ -113,9 +116,9 @@ RFIN, RFOUT, the drawn core, the reference and the sequencer, and `bucina` is un
 ```
                +--[Lg]-- lna (MODE low) -- P --[primary]--+
   RFIN (pad) --+               |[Ls]                       |   three-winding transformer
-               |        modeswitch: narrow gate to VSS     +== secondary TP/TN: core (drawn), modecap
-               |        and 105 ohm termination, MODE high |
-               +--[0.3 nH]-- lnawide (MODE high) -- WD     |
+               |        modeswitch: narrow gate to VSS     +== secondary TP/TN: core and modecap (drawn)
+               |        and 90 ohm + 0.33 pF termination   |
+               +--[0.8 nH]-- lnawide (MODE high) -- WD     |
                                |[notch winding]------------+
                               VSS
   bufferdual: from P (MODE low) or WD (MODE high), shared peaked load --> RFOUT
@@ -124,39 +127,43 @@ RFIN, RFOUT, the drawn core, the reference and the sequencer, and `bucina` is un
 ```
 
 The variant's rows stand in `signoff/dual.toml`, which includes the locked corners of
-`signoff/dual.limits.toml`. Its new blocks are transistor-level schematics with estimated wire
-loads beside the extracted core. The figures at tt below come from the CI run of
-`signoff run signoff/dual.toml`, which ended `SIGNOFF OPEN` with the two rows below in
-`signoff/pending`, and the power-down current from its `dualpd` bench at fast, its only corner.
+`signoff/dual.limits.toml`. The core and `modecap` run as extracted from their layouts, and the
+other new blocks are transistor-level schematics with estimated wire loads. The figures below
+come from the eight-core CI run of commit ae04bfb, whose run of `signoff/dual.toml` ended
+`SIGNOFF OPEN` with the one row in `signoff/pending`.
 
-| Row | Limit | tt |
-|---|---|---|
-| loaded Q after trim, MODE low, lowest channel | at least 40 | 40.12 |
-| centre error at 5170, 5250 and 5330 MHz, MODE low (MHz) | at most 20 | 9.2, 10.7, 11.2 |
-| gain to MIXIN at centre, MODE low, lowest channel (dB) | at least 10 | 29.91 |
-| noise figure at centre, MODE low, highest channel (dB) | at most 10 | 6.44 |
-| Q-40 code below onset, MODE low (codes) | at least 2 | 7 |
-| active power, MODE low (mW) | at most 18 | 6.24 |
-| notch of bank code 31 and of bank code 0, MODE high (MHz) | at most 4900, at least 5600 | 4857.3, 5642.9 |
-| lowest gain over 3.1 to 4.6 and 6.0 to 10.6 GHz, MODE high (dB) | at least 8 | 12.65 |
-| rejection over ft ± 10 MHz, lowest channel (dB) | at least 20 | 29.94 |
-| notch centre error, largest channel (MHz) | at most 20 | 4.78 |
-| return loss over 3.1 to 10.6 GHz, MODE high (dB) | at least 10 | 12.16 |
-| noise figure over the passbands, MODE high (dB) | at most 10 | 9.16 |
-| Q code below wideband onset (codes) | at least 2 | 21 |
-| lowest input resistance from 1 to 20 GHz, MODE high (ohm) | at least 0 | 30.4 |
-| active power, MODE high (mW) | at most 18 | 11.30 |
-| power-down current at fast (uA) | at most 5 | 3.15 |
-| failures of a mode change under the sequencer | at most 0 | 3, missed |
+| Row | Limit | tt | slow | slow_hot | fast |
+|---|---|---|---|---|---|
+| loaded Q after trim, MODE low, lowest channel | at least 40 | 43.31 | 43.35 | 42.24 | 40.91 |
+| centre error at 5170 MHz, MODE low (MHz) | at most 20 | 11.2 | 10.3 | 5.8 | 0.9 |
+| centre error at 5250 MHz, MODE low (MHz) | at most 20 | 9.3 | 6.2 | 1.9 | 11.5 |
+| centre error at 5330 MHz, MODE low (MHz) | at most 20 | 8.0 | 1.7 | 7.5 | 2.2 |
+| gain to MIXIN at centre, MODE low, lowest channel (dB) | at least 10 | 27.12 | 24.82 | 24.42 | 27.32 |
+| noise figure at centre, MODE low, highest channel (dB) | at most 10 | 6.63 | 5.98 | 9.23 | 7.73 |
+| Q-40 code below onset, MODE low (codes) | at least 2 | 6 | 6 | 8 | 6 |
+| return loss over 5.15 to 5.35 GHz, MODE low (dB) | at least 9 | 13.03 | 9.18 | 12.39 | 8.91, missed |
+| active power, MODE low (mW) | at most 18 | 6.24 | | | |
+| notch of bank code 31 and of bank code 0, MODE high (MHz) | at most 4900, at least 5600 | 4872.2, 5669.2 | | | |
+| lowest gain over 3.1 to 4.6 and 6.0 to 10.6 GHz, MODE high (dB) | at least 8 | 13.68 | 11.59 | 10.22 | 12.19 |
+| rejection over ft ± 10 MHz, lowest channel (dB) | at least 20 | 23.47 | 21.68 | 22.27 | 24.23 |
+| notch centre error, largest channel (MHz) | at most 20 | 12.7 | 13.5 | 11.3 | 8.1 |
+| return loss over 3.1 to 10.6 GHz, MODE high (dB) | at least 10 | 11.12 | 11.39 | 12.68 | 10.96 |
+| noise figure over the passbands, MODE high (dB) | at most 10 | 7.59 | 7.24 | 9.49 | 8.43 |
+| Q code below wideband onset (codes) | at least 2 | 21 | 25 | 10 | 15 |
+| lowest input resistance from 1 to 20 GHz, MODE high (ohm) | at least 0 | 27.1 | 29.4 | 34.4 | 28.4 |
+| active power, MODE high (mW) | at most 18 | 11.35 | | | |
+| power-down current (uA) | at most 5 | | | | 3.30 |
+| failures of a mode change under the sequencer | at most 0 | 0 | | | |
 
-The mode-change row misses at tt. The sequencer ends every step with the words asked and no
-window shows a growing oscillation, but the window in which MODE changes reads 1.6 to 4.2 mV,
-because the buffer's shared load sees a current gap as one input hands over to the other.
-After three recorded attempts it stands in `signoff/pending` with its records in
-`signoff/dual.toml`. At slow_hot and fast the wideband noise figure, 10.82 and 10.46 dB,
-misses its limit and stands in `signoff/pending` as well. Every other row of the variant holds
-at every corner. The datasheet's section 11 gives the design, the channel settings and the
-plot of both modes.
+The mismatch run of the variant with MODE low (30 fixed seeds at tt process and 1.08 V) kept
+the Q-40 code 6 to 7 codes below onset at -40 C and 7 to 8 codes at 105 C, against a limit of 2.
+The narrowband gain is at most 28.14 dB, at fast, within the plan's budget of 30 dB at every
+corner. The narrowband return loss misses at fast by 0.09 dB. The idle wideband device's gate
+couples the notch winding and the tank to RFIN, and Lg alone trades slow against fast (design
+note 45). The row stands in `signoff/pending` with what was tried. The mode-change bench, run
+once more at slow_hot and at fast outside CI, counted 0 and 1 failures, and the miss at fast
+is an open item of `signoff/pending`. The datasheet's section 11 gives the design, the channel
+settings, the plot of both modes, the mode-change runs and the drawn `modecap`.
 
 ## Use
 
@@ -181,8 +188,8 @@ records: `make blocks` (block decks at the four corners), `make crossings`, `mak
 (centre and Q against code), `make noise` (noise shares at slow_hot), `make wake`,
 `make twotone` (two-tone intercept of the transistors), `make seqpower` (the routed sequencer
 waking through its header), `make pdstep` (the power-down figure against run length and step)
-`make routed-picture` and `make dualplot` (both modes of the variant at their channel
-settings).
+`make routed-picture`, `make dualplot` (both modes of the variant at their channel
+settings) and `make modeedge` (one MODE edge each way at fixed codes at every corner).
 
 The tests pass with:
 
@@ -191,7 +198,7 @@ python3 -m pytest -q tests
 ```
 
 CI (`.ci/run`) installs the Python packages, builds the gm/ID tables, the co-simulation image,
-the drawn core with its extraction, the routed sequencer and the compiled model from source,
+the drawn core and `modecap` with their extraction, the routed sequencer and the compiled model from source,
 runs the kit's antenna deck on the core, runs the tests, runs `signoff run` on each
 configuration in `signoff/`, prints `signoff/pending`, and prints its processor time.
 
