@@ -10,14 +10,14 @@
 xgatecoil    rfin   lnain  coil  l=3.76n                       $ resonates the input at 5.25 GHz
 xlna         lnain  rfg    src   p     vbl   vdd   vss   en  lna
 xsourcecoil  src    vss    coil  l=2.04n                       $ sets the 50 ohm real part
-xmodeswitch  rfg    wbin   nboff vss   modeswitch
+xmodeswitch  rfg    wbin   wbgate nboff vss   modeswitch
 
 * ------------------------------------------------------------------------------
 * Wideband input stage
 * ------------------------------------------------------------------------------
 * The notch winding is the wideband device's source degeneration.
-xwidecoil    rfin   wbin   coil  l=0.8n                        $ cancels the termination capacitor above 6 GHz
-xlnawide     wbin   wd     ws    vbw   vdd   vss   lnawide
+xwidecoil    rfin   wbin   coil  l=0.7n                        $ cancels the termination and switch capacitance above 6 GHz
+xlnawide     wbgate wd     ws    vbw   vdd   vss   lnawide
 
 * ------------------------------------------------------------------------------
 * Filter

@@ -967,9 +967,10 @@ sits in series with a winding. The blocks added to ``bucina`` are listed next.
        block and 20 kohm from VBW, source through the notch winding, drain on WD through
        120 ohm and a 2 nH peaking coil, biased at 32 times its replica's 150 uA
    * - ``modeswitch``
-     - in wideband mode a 20 um switch grounds the narrow LNA's gate, so that its input branch
-       becomes a shunt inductance, and a 40 um switch connects a shunt termination of 90 ohm
-       in series with 0.33 pF, both gates driven from NBOFF through 120 kohm
+     - in wideband mode a 16 um switch grounds the narrow LNA's gate, so that its input branch
+       becomes a shunt inductance, a 40 um switch connects a shunt termination of 103 ohm in
+       series with 0.33 pF, and an 80 um switch joins the wideband coil to ``lnawide``, all
+       three gates driven from NBOFF through 130 kohm
    * - ``modecap``
      - two 130 fF MIM strips across the tank with a 32 um switch between them, on in wideband
        mode, drawn as a bank bit (section 11.5)
@@ -982,13 +983,14 @@ sits in series with a winding. The blocks added to ``bucina`` are listed next.
        to VSS through RC sections, and the NBOFF driver of ``modeswitch``, with VBN the same in
        both modes
 
-A 0.8 nH coil between RFIN and the wideband stage cancels the termination's capacitor above
-6 GHz. The termination ends in that capacitor so that it loads the input less below the
-notch, where its own noise counts most, and the notch winding is 0.4 nH so that it couples
-less of the tank's noise into the device's source (design notes 43 and 44). The narrow input
-coil Lg stays at 3.76 nH, the value of ``bucina``. On the trimmed settings Lg trades the
-narrowband return loss at slow against that at fast, and the two meet near 8.8 dB, under the
-9 dB of the row ``narrow_match`` (design note 45).
+A 0.7 nH coil between RFIN and the wideband stage cancels the capacitance of the termination
+and of the series switch above 6 GHz. The termination ends in its capacitor so that it loads
+the input less below the notch, where its own noise counts most, and the notch winding is
+0.4 nH so that it couples less of the tank's noise into the device's source (design notes 43
+and 44). The narrow input coil Lg stays at 3.76 nH, the value of ``bucina``. With MODE low the
+series switch opens the wideband device's input. Its off gate would otherwise couple the
+notch winding and the tank to RFIN and load the pad, which left the narrowband return loss
+under 9 dB at slow or fast for any Lg (design notes 45 and 49).
 
 At a mode change the buffer's two inputs hand the shared load over. Each buffer line leaves
 its replica diode through two RC sections ahead of the gate's own RC, the clamp of an idle
@@ -1267,9 +1269,9 @@ its results are listed next.
      - 28.9
    * - fast
      - 1
-     - 0.372
-     - 1.731
-     - 25.8
+     - 0.653
+     - 1.622
+     - 30.4
 
 The failure at fast is the first window after the change to NB mode in the round whose trim
 words follow MODEIN, and every other window at fast stayed under 0.75 mV. The row is set at tt
@@ -1279,9 +1281,7 @@ One MODE edge each way at fixed codes (bank 14, Q code 0, extracted core, the ot
 schematics) is run by ``make modeedge``. It prints the largest per-cycle amplitude at MIXIN in
 the 50 ns after each edge and after that, and RFOUT's level before the edge, its largest
 excursion, its final level 400 ns after the edge and the time it took to settle within 2 mV.
-The tt row comes from ``python3 tools/modeedge.py tt`` on this design, and the other corners
-from ``make modeedge`` on the handover's cells before the wideband input and ``modecap`` were
-merged.
+The rows below come from ``make modeedge`` on this design, which took 10.3 processor-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -1300,65 +1300,65 @@ merged.
      - 0.146
      - 0.069
      - 0.857
-     - 334.0
-     - 0.900
+     - 333.9
+     - 0.901
      - not in 400
    * - tt
      - to NB
      - 0.150
      - 0.063
-     - 0.895
-     - 284.2
+     - 0.896
+     - 283.0
      - 0.857
-     - 297.7
+     - 299.1
    * - slow
      - to WB
      - 0.057
      - 0.040
      - 0.833
      - 245.9
-     - 0.930
+     - 0.932
      - not in 400
    * - slow
      - to NB
-     - 0.059
+     - 0.058
      - 0.026
-     - 0.927
-     - 151.6
+     - 0.929
+     - 149.3
      - 0.839
      - 370.2
    * - slow_hot
      - to WB
      - 0.106
-     - 0.068
+     - 0.067
      - 0.721
      - 345.5
-     - 0.764
+     - 0.766
      - not in 400
    * - slow_hot
      - to NB
      - 0.107
      - 0.056
-     - 0.758
-     - 288.1
+     - 0.761
+     - 285.4
      - 0.722
-     - 320.6
+     - 320.8
    * - fast
      - to WB
-     - 0.373
+     - 0.379
      - 0.029
      - 0.877
      - 399.6
      - 0.878
-     - 373.7
+     - 374.1
    * - fast
      - to NB
-     - 0.311
+     - 0.312
      - 0.032
      - 0.877
-     - 319.8
+     - 318.9
      - 0.877
-     - 180.8
+     - 184.6
 
 Into WB mode RFOUT has not settled 400 ns after the edge at tt, slow and slow_hot, because WD
 settles slowly as the wideband LNA's gate reaches its final bias, and that reaches the buffer's

@@ -924,3 +924,62 @@ shaped handover moved that driver onto a new net, ``nbdrive``, ahead of the RC i
 the patch no longer applied and the fault could not be planted. The patch now swaps the
 select line of the driver on ``nbdrive``, which still gives the mode switches the opposite
 polarity of MODE.
+
+49. Wideband input opened in NB mode
+====================================
+
+The switch that design note 45 named closes the narrowband match. An 80 um switch from the
+wideband coil to the ``lnawide`` DC block shares the termination's gate line and opens with
+MODE low. With the 0.8 nH coil it left the wideband rows short, since its own noise adds to
+the gate's and its junctions load the input. The wide bench at slow_hot gave a noise figure of
+9.86 dB and the one at fast a return loss of 9.39 dB, against 9.49 and 10.96 dB before. Runs of
+``signoff sim signoff/dual.toml wide`` at slow_hot and fast gave the figures below for each
+switch and coil, with the 90 ohm termination and the 20 um narrow gate switch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Series switch
+     - Wideband coil
+     - Noise figure at slow_hot (dB)
+     - Return loss at fast (dB)
+   * - 60 um
+     - 0.8 nH
+     - 10.03
+     - 10.12
+   * - 60 um
+     - 0.9 nH
+     - 10.01
+     - 8.99
+   * - 80 um
+     - 0.6 nH
+     - 9.92
+     - 9.28
+   * - 80 um
+     - 0.7 nH
+     - 9.89
+     - 9.84
+   * - 80 um
+     - 1.0 nH
+     - 9.85
+     - 7.45
+   * - 100 um
+     - 0.6 nH
+     - 9.82
+     - 9.00
+
+The return loss at fast is lowest at 5.8 to 5.9 GHz, just above the notch, where the input's
+real part falls to 27 ohm. The noise figure at slow_hot peaks at 3.1 GHz, where the noise run
+put 8 % of the output noise in the series switch and 7 % in the narrow gate switch, whose
+34 ohm sits in the shunt branch through Lg and the 1.35 pF DC block. At the 5250 setting's
+codes held, the wide bench's sweeps gave the following with the 80 um switch and the 0.7 nH
+coil. A wider ``lnawide`` (120 um under an 80 um cascode on 96 ohm) lowered the noise figure
+to 9.53 dB but the return loss at fast to 9.30 dB. A narrow gate switch of 30 um raised the
+noise figure to 10.03 dB, and one of 14 um moved its peak to 4.6 GHz at 10.09 dB with a
+return loss of 10.50 dB at fast. A termination of 110 ohm raised the return loss at fast to
+10.18 dB for 0.03 dB of noise figure. The kept design joins a 16 um narrow gate switch and a
+103 ohm termination to the 80 um switch and the 0.7 nH coil. On it the narrow and wide
+benches met each of their rows at every corner it names, with a narrowband return loss of at least
+10.94 dB, a wideband noise figure of 9.93 dB at slow_hot and a wideband return loss of
+10.28 dB at fast. The switch gates now load the 130 kohm gate resistor with about 230 fF, so
+the switches move over about 30 ns at a mode change.

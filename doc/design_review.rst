@@ -309,12 +309,12 @@ from the first cut's CI run and one MODE edge at fixed codes on the extracted co
        slow_hot, wider devices add about 130 fF at the gate, and the tank's share of the
        noise is not reduced by gm.
      - serious
-     - The termination ends in a series capacitor and the wideband coil is 0.8 nH (design
-       note 43), and the notch winding is 0.4 nH (note 44). ``lnawide`` was not widened and
-       keeps 5 mA.
+     - The termination ends in a series capacitor (design note 43), and the notch winding is
+       0.4 nH (note 44). ``lnawide`` was not widened and keeps 5 mA. A switch in series with
+       its input opens in NB mode, with the wideband coil at 0.7 nH and the termination at
+       103 ohm (note 49).
      - Rows ``wide_nf``, ``wide_gain``, ``wide_match``, ``wide_rejection`` and
-       ``narrow_match`` at every corner. ``narrow_match`` is missed at slow and fast and
-       stands in ``signoff/pending`` after three recorded attempts (note 45).
+       ``narrow_match`` at every corner.
    * - K4
      - Six configurations for six drawn blocks, each with a whole-circuit trim, and a fault
        that reruns an oscillating 1.2 us wake-up at four corners do not fit 110 min on

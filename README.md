@@ -116,11 +116,11 @@ RFIN, RFOUT, the drawn core, the reference and the sequencer, and `bucina` is un
 ```
                +--[Lg]-- lna (MODE low) -- P --[primary]--+
   RFIN (pad) --+               |[Ls]                       |   three-winding transformer
-               |        modeswitch: narrow gate to VSS     +== secondary TP/TN: core and modecap (drawn)
-               |        and 90 ohm + 0.33 pF termination   |
-               +--[0.8 nH]-- lnawide (MODE high) -- WD     |
-                               |[notch winding]------------+
-                              VSS
+               |        modeswitch: narrow gate to VSS,    +== secondary TP/TN: core and modecap (drawn)
+               |        termination, series switch (/)     |
+               +--[0.7 nH]--/-- lnawide (MODE high) -- WD  |
+                                 |[notch winding]----------+
+                                VSS
   bufferdual: from P (MODE low) or WD (MODE high), shared peaked load --> RFOUT
   biasdual: IREF --> VBN in both modes, VBL and VBB (MODE low), VBW and VBBW (MODE high), NBOFF
   sequencer: MODEIN --> MODE at QCODE 0, QTRIM for MODE low, QTRIMW for MODE high
