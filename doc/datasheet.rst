@@ -1033,9 +1033,9 @@ highest gain within ft ± 10 MHz. The bank code is the one whose notch is neares
 noise figure, return loss, input resistance and power are taken at the 5250 setting, and
 the input resistance from 1 to 20 GHz.
 
-The settings at tt from ``make dualplot`` on the first cut of the variant are listed next. It
-was not run again on this design, whose wideband input, notch winding and buffer have changed
-since, and the bank codes of the CI run differ from these by one to three.
+The settings at tt from ``make dualplot`` on this design are listed next. That run takes the
+core as extracted and ``modecap`` as its schematic, so its codes may differ from those of the
+sign-off run, which takes both as extracted.
 
 .. list-table::
    :header-rows: 1
@@ -1049,26 +1049,26 @@ since, and the bank codes of the CI run differ from these by one to three.
      - NB Q code
      - NB centre (MHz)
    * - 5170
+     - 18
+     - 11
+     - 5166.2
      - 17
-     - 11
-     - 5170.4
-     - 14
-     - 6
-     - 5160.8
-   * - 5250
-     - 14
-     - 10
-     - 5245.9
-     - 10
      - 5
-     - 5260.7
-   * - 5330
-     - 11
-     - 9
-     - 5325.2
-     - 7
+     - 5167.3
+   * - 5250
+     - 15
+     - 10
+     - 5243.3
+     - 14
      - 4
-     - 5341.2
+     - 5242.6
+   * - 5330
+     - 12
+     - 9
+     - 5319.7
+     - 11
+     - 3
+     - 5321.7
 
 The gain from 1 to 12 GHz at the three wideband settings, with the passbands shaded, is
 shown beside the narrowband response of the same run.
