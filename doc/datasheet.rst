@@ -1082,8 +1082,8 @@ The rows of the variant stand in ``signoff/dual.toml``, on the extracted core an
 extracted ``modecap`` with the other blocks as transistor-level schematics with estimated wire
 loads. Its benches are ``narrow`` (MODE low), ``narrowmargin``, ``widespan``, ``wide``,
 ``dualpd`` and ``modechange``. The figures below come from the eight-core CI run of commit
-ae04bfb, whose run of ``signoff/dual.toml`` ended ``SIGNOFF OPEN`` with the narrowband return
-loss at fast in ``signoff/pending``. A row with one corner was run at that corner alone.
+354cd89, whose run of ``signoff/dual.toml`` ended ``SIGNOFF PASS``. A row with one corner was
+run at that corner alone.
 
 .. list-table::
    :header-rows: 1
@@ -1097,34 +1097,34 @@ loss at fast in ``signoff/pending``. A row with one corner was run at that corne
      - fast
    * - loaded Q after trim, MODE low, lowest channel
      - at least 40
-     - 43.31
-     - 43.35
-     - 42.24
-     - 40.91
+     - 43.43
+     - 41.95
+     - 42.45
+     - 44.24
    * - centre error at 5170 MHz, MODE low (MHz)
      - at most 20
-     - 11.2
-     - 10.3
-     - 5.8
-     - 0.9
+     - 10.8
+     - 11.6
+     - 6.3
+     - 2.4
    * - centre error at 5250 MHz, MODE low (MHz)
      - at most 20
-     - 9.3
-     - 6.2
-     - 1.9
-     - 11.5
+     - 8.2
+     - 7.9
+     - 2.9
+     - 10.8
    * - centre error at 5330 MHz, MODE low (MHz)
      - at most 20
-     - 8.0
-     - 1.7
-     - 7.5
+     - 6.3
+     - 4.3
+     - 6.0
      - 2.2
    * - gain to MIXIN at centre, MODE low, lowest channel (dB)
      - at least 10
-     - 27.12
-     - 24.82
-     - 24.42
-     - 27.32
+     - 27.02
+     - 24.26
+     - 24.25
+     - 27.72
    * - highest gain of the three channels, MODE low (dB), no row
      - at most 30 in the plan
      - 27.35
@@ -1133,25 +1133,25 @@ loss at fast in ``signoff/pending``. A row with one corner was run at that corne
      - 28.14
    * - noise figure at centre, MODE low, highest channel (dB)
      - at most 10
-     - 6.63
-     - 5.98
-     - 9.23
-     - 7.73
+     - 6.78
+     - 6.12
+     - 9.46
+     - 7.89
    * - Q-40 code below onset, MODE low (codes)
      - at least 2
      - 6
-     - 6
+     - 5
      - 8
      - 6
    * - return loss over 5.15 to 5.35 GHz, MODE low (dB)
      - at least 9
-     - 13.03
-     - 9.18
-     - 12.39
-     - 8.91, missed
+     - 17.76
+     - 13.42
+     - 14.73
+     - 10.94
    * - active power, MODE low (mW)
      - at most 18
-     - 6.24
+     - 6.07
      -
      -
      -
@@ -1169,16 +1169,16 @@ loss at fast in ``signoff/pending``. A row with one corner was run at that corne
      -
    * - lowest gain over the passbands, MODE high (dB)
      - at least 8
-     - 13.68
-     - 11.59
-     - 10.22
-     - 12.19
+     - 13.12
+     - 10.88
+     - 9.35
+     - 11.67
    * - rejection over ft ± 10 MHz, lowest channel (dB)
      - at least 20
-     - 23.47
-     - 21.68
-     - 22.27
-     - 24.23
+     - 23.05
+     - 21.09
+     - 21.53
+     - 23.92
    * - depth at the notch's own centre, lowest channel (dB), no row
      -
      - 35.12
@@ -1193,16 +1193,16 @@ loss at fast in ``signoff/pending``. A row with one corner was run at that corne
      - 8.1
    * - return loss over 3.1 to 10.6 GHz, MODE high (dB)
      - at least 10
-     - 11.12
-     - 11.39
-     - 12.68
-     - 10.96
+     - 10.33
+     - 10.37
+     - 11.63
+     - 10.28
    * - noise figure over the passbands, MODE high (dB)
      - at most 10
-     - 7.59
-     - 7.24
-     - 9.49
-     - 8.43
+     - 7.96
+     - 7.64
+     - 9.93
+     - 8.77
    * - Q code below wideband onset (codes)
      - at least 2
      - 21
@@ -1211,10 +1211,10 @@ loss at fast in ``signoff/pending``. A row with one corner was run at that corne
      - 15
    * - lowest input resistance from 1 to 20 GHz, MODE high (ohm)
      - at least 0
+     - 27.6
      - 27.1
-     - 29.4
-     - 34.4
-     - 28.4
+     - 29.7
+     - 29.6
    * - active power, MODE high (mW)
      - at most 18
      - 11.35
@@ -1226,7 +1226,7 @@ loss at fast in ``signoff/pending``. A row with one corner was run at that corne
      -
      -
      -
-     - 3.30
+     - 3.29
    * - failures of a mode change under the sequencer
      - at most 0
      - 0
@@ -1239,19 +1239,20 @@ The mismatch run with MODE low (row ``narrow_margin_mc``, 30 fixed seeds at tt p
 a limit of 2. No Q code reaches wideband onset at any corner. The power-down current at fast is
 3.30 uA against the limit of 5 uA.
 
-The narrowband return loss misses at fast by 0.09 dB. The idle wideband device's gate couples
-the notch winding and the tank to RFIN and loads the pad, and Lg trades the return loss at slow
-against that at fast (design note 45). Three recorded attempts (Lg from 3.5 to 4.2 nH, a
-smaller wideband input seen from RFIN, and a 1 pF DC block on ``lnawide``) did not close it. A
-switch in series with the wideband input, open with MODE low, has not been tried.
+The narrowband return loss is at least 10.94 dB, at fast, since the series switch opens the
+wideband device's input with MODE low. It closed the row on the fourth recorded attempt
+(``signoff/attempts/narrow_match_4.txt``). The narrowband gain is at most 28.45 dB, at fast,
+within the plan's budget of 30 dB. The wideband noise figure at slow_hot, 9.93 dB, and the
+wideband return loss at fast, 10.28 dB, hold the least margin of the variant's rows (design
+note 49).
 
 The ``modechange`` bench wakes the variant in NB mode at the 5250 setting under the sequencer
 (RTL in ``d_cosim``), then changes to WB mode and back twice in one transient, with the quiet
 bench's kicks. In the first round QTRIMW and QTRIM are written 1 us after MODEIN, in the
 second before it, and BANKIN goes with MODEIN in both. At tt, its row's only corner, every
 step ended with the QON, MODE, BANK and QCODE asked and no window exceeded 1 mV. The bench was
-also run once at slow_hot and at fast with ``signoff sim signoff/dual.toml modechange``, and
-its results are listed next.
+also run once at slow_hot and at fast on this design with ``signoff sim signoff/dual.toml
+modechange``, and its results are listed next.
 
 .. list-table::
    :header-rows: 1
@@ -1264,9 +1265,9 @@ its results are listed next.
      - Processor time (min)
    * - slow_hot
      - 0
-     - 0.374
-     - 0.197
-     - 28.9
+     - 0.473
+     - 0.257
+     - 37.9
    * - fast
      - 1
      - 0.653
@@ -1447,9 +1448,8 @@ strip unconnected, and LVS catches it.
 =======================
 
 Every row of ``bucina`` and of the drawn core is met in the CI run at every corner it names, on
-the views given in section 4, and every row of the variant but its narrowband return loss at
-fast, which stands in ``signoff/pending``. The run caught the nine planted faults, each a patch
-applied to a copy. The pair's gate on its own drain and the open tail strap were caught by the
+the views given in section 4, and so is every row of the variant (CI run of commit 354cd89,
+on eight cores). The run caught the nine planted faults, each a patch applied to a copy. The pair's gate on its own drain and the open tail strap were caught by the
 core's LVS, a wake-up trimmed past onset by ``quiet``, and the three sequencer faults by its
 bench, the third of them a ramp toward QTRIM whatever the mode. The buffer's input device cut
 to 2 um was caught by the ``model`` bench's gain row, the mode switches of the variant driven

@@ -91,17 +91,14 @@ fast (`signoff sim signoff/bucina.toml pd --corner fast`) on the committed seque
 again by `make flow`, gave the same 2.56 uA.
 
 The cost of CI is given next, as printed by `.ci/run` (user and system time of every process).
-The eight-core run is a clean clone of commit ae04bfb with a copy of the shared folder beside
-it and an empty HOME, and it ended green with the results above and below. No two-core run of
-that commit was made. The two-core run of commit 74f716f, started at the same time as a
-four-core run on other cores, stopped after 95 min of wall time at a planted fault of the
-variant whose patch no longer applied (design note 48), so it printed no processor time and
-stands in `signoff/pending`.
+The eight-core run is a clean clone of commit 354cd89 with a copy of the shared folder beside
+it and an empty HOME, and it ended green with the results above and below. A two-core run of
+the same commit (`taskset -c 0,1 bash .ci/run`) had passed the build, the tests, `blocks` and
+most of `bucina` after 65 min, and stands in `signoff/pending` until it has ended.
 
 | Run | Cores | Processor time | Wall time |
 |---|---|---|---|
-| `bash .ci/run` | 8 | 155 CPU-minutes | 64 min |
-| `taskset -c 0,1 bash .ci/run` of 74f716f, stopped at the variant's faults | 2 | not printed | 95 min to the stop |
+| `bash .ci/run` | 8 | 189 CPU-minutes | 79 min |
 
 ## Dual-mode variant
 
@@ -129,40 +126,40 @@ RFIN, RFOUT, the drawn core, the reference and the sequencer, and `bucina` is un
 The variant's rows stand in `signoff/dual.toml`, which includes the locked corners of
 `signoff/dual.limits.toml`. The core and `modecap` run as extracted from their layouts, and the
 other new blocks are transistor-level schematics with estimated wire loads. The figures below
-come from the eight-core CI run of commit ae04bfb, whose run of `signoff/dual.toml` ended
-`SIGNOFF OPEN` with the one row in `signoff/pending`.
+come from the eight-core CI run of commit 354cd89, whose run of `signoff/dual.toml` ended
+`SIGNOFF PASS`.
 
 | Row | Limit | tt | slow | slow_hot | fast |
 |---|---|---|---|---|---|
-| loaded Q after trim, MODE low, lowest channel | at least 40 | 43.31 | 43.35 | 42.24 | 40.91 |
-| centre error at 5170 MHz, MODE low (MHz) | at most 20 | 11.2 | 10.3 | 5.8 | 0.9 |
-| centre error at 5250 MHz, MODE low (MHz) | at most 20 | 9.3 | 6.2 | 1.9 | 11.5 |
-| centre error at 5330 MHz, MODE low (MHz) | at most 20 | 8.0 | 1.7 | 7.5 | 2.2 |
-| gain to MIXIN at centre, MODE low, lowest channel (dB) | at least 10 | 27.12 | 24.82 | 24.42 | 27.32 |
-| noise figure at centre, MODE low, highest channel (dB) | at most 10 | 6.63 | 5.98 | 9.23 | 7.73 |
-| Q-40 code below onset, MODE low (codes) | at least 2 | 6 | 6 | 8 | 6 |
-| return loss over 5.15 to 5.35 GHz, MODE low (dB) | at least 9 | 13.03 | 9.18 | 12.39 | 8.91, missed |
-| active power, MODE low (mW) | at most 18 | 6.24 | | | |
+| loaded Q after trim, MODE low, lowest channel | at least 40 | 43.43 | 41.95 | 42.45 | 44.24 |
+| centre error at 5170 MHz, MODE low (MHz) | at most 20 | 10.8 | 11.6 | 6.3 | 2.4 |
+| centre error at 5250 MHz, MODE low (MHz) | at most 20 | 8.2 | 7.9 | 2.9 | 10.8 |
+| centre error at 5330 MHz, MODE low (MHz) | at most 20 | 6.3 | 4.3 | 6.0 | 2.2 |
+| gain to MIXIN at centre, MODE low, lowest channel (dB) | at least 10 | 27.02 | 24.26 | 24.25 | 27.72 |
+| noise figure at centre, MODE low, highest channel (dB) | at most 10 | 6.78 | 6.12 | 9.46 | 7.89 |
+| Q-40 code below onset, MODE low (codes) | at least 2 | 6 | 5 | 8 | 6 |
+| return loss over 5.15 to 5.35 GHz, MODE low (dB) | at least 9 | 17.76 | 13.42 | 14.73 | 10.94 |
+| active power, MODE low (mW) | at most 18 | 6.07 | | | |
 | notch of bank code 31 and of bank code 0, MODE high (MHz) | at most 4900, at least 5600 | 4872.2, 5669.2 | | | |
-| lowest gain over 3.1 to 4.6 and 6.0 to 10.6 GHz, MODE high (dB) | at least 8 | 13.68 | 11.59 | 10.22 | 12.19 |
-| rejection over ft ± 10 MHz, lowest channel (dB) | at least 20 | 23.47 | 21.68 | 22.27 | 24.23 |
+| lowest gain over 3.1 to 4.6 and 6.0 to 10.6 GHz, MODE high (dB) | at least 8 | 13.12 | 10.88 | 9.35 | 11.67 |
+| rejection over ft ± 10 MHz, lowest channel (dB) | at least 20 | 23.05 | 21.09 | 21.53 | 23.92 |
 | notch centre error, largest channel (MHz) | at most 20 | 12.7 | 13.5 | 11.3 | 8.1 |
-| return loss over 3.1 to 10.6 GHz, MODE high (dB) | at least 10 | 11.12 | 11.39 | 12.68 | 10.96 |
-| noise figure over the passbands, MODE high (dB) | at most 10 | 7.59 | 7.24 | 9.49 | 8.43 |
+| return loss over 3.1 to 10.6 GHz, MODE high (dB) | at least 10 | 10.33 | 10.37 | 11.63 | 10.28 |
+| noise figure over the passbands, MODE high (dB) | at most 10 | 7.96 | 7.64 | 9.93 | 8.77 |
 | Q code below wideband onset (codes) | at least 2 | 21 | 25 | 10 | 15 |
-| lowest input resistance from 1 to 20 GHz, MODE high (ohm) | at least 0 | 27.1 | 29.4 | 34.4 | 28.4 |
+| lowest input resistance from 1 to 20 GHz, MODE high (ohm) | at least 0 | 27.6 | 27.1 | 29.7 | 29.6 |
 | active power, MODE high (mW) | at most 18 | 11.35 | | | |
-| power-down current (uA) | at most 5 | | | | 3.30 |
+| power-down current (uA) | at most 5 | | | | 3.29 |
 | failures of a mode change under the sequencer | at most 0 | 0 | | | |
 
 The mismatch run of the variant with MODE low (30 fixed seeds at tt process and 1.08 V) kept
 the Q-40 code 6 to 7 codes below onset at -40 C and 7 to 8 codes at 105 C, against a limit of 2.
-The narrowband gain is at most 28.14 dB, at fast, within the plan's budget of 30 dB at every
-corner. The narrowband return loss misses at fast by 0.09 dB. The idle wideband device's gate
-couples the notch winding and the tank to RFIN, and Lg alone trades slow against fast (design
-note 45). The row stands in `signoff/pending` with what was tried. The mode-change bench, run
-once more at slow_hot and at fast outside CI, counted 0 and 1 failures, and the miss at fast
-is an open item of `signoff/pending`. The datasheet's section 11 gives the design, the channel
+The narrowband gain is at most 28.45 dB, at fast, within the plan's budget of 30 dB at every
+corner. With MODE low a switch opens the wideband device's input, whose off gate had coupled
+the notch winding and the tank to RFIN and held the narrowband return loss under 9 dB at slow
+or fast (design notes 45 and 49). The mode-change bench, run once more at slow_hot and at fast
+outside CI on this design, counted 0 and 1 failures, and the miss at fast is an open item
+of `signoff/pending`. The datasheet's section 11 gives the design, the channel
 settings, the plot of both modes, the mode-change runs and the drawn `modecap`.
 
 ## Use
