@@ -93,8 +93,10 @@ again by `make flow`, gave the same 2.56 uA.
 The cost of CI is given next, as printed by `.ci/run` (user and system time of every process).
 The eight-core run is a clean clone of commit 354cd89 with a copy of the shared folder beside
 it and an empty HOME, and it ended green with the results above and below. A two-core run of
-the same commit (`taskset -c 0,1 bash .ci/run`) had passed the build, the tests, `blocks` and
-most of `bucina` after 65 min, and stands in `signoff/pending` until it has ended.
+the same commit (`taskset -c 0,1 bash .ci/run`) passed the build, the tests, `blocks`,
+`bucina` and `core` in 77 min, and after 88 min was still in the mismatch samples of
+`narrowmargin`, ahead of the variant's `wide`, `dualpd` and `modechange`. It could not end
+within 110 min, and stands in `signoff/pending`.
 
 | Run | Cores | Processor time | Wall time |
 |---|---|---|---|
