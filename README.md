@@ -96,7 +96,8 @@ it and an empty HOME, and it ended green with the results above and below. A two
 the same commit (`taskset -c 0,1 bash .ci/run`) passed the build, the tests, `blocks`,
 `bucina` and `core` in 77 min, and after 88 min was still in the mismatch samples of
 `narrowmargin`, ahead of the variant's `wide`, `dualpd` and `modechange`. It could not end
-within 110 min, and stands in `signoff/pending`.
+within 110 min, was stopped at 89 min to free the cores, printed no processor time, and
+stands in `signoff/pending`.
 
 | Run | Cores | Processor time | Wall time |
 |---|---|---|---|
@@ -161,8 +162,8 @@ corner. With MODE low a switch opens the wideband device's input, whose off gate
 the notch winding and the tank to RFIN and held the narrowband return loss under 9 dB at slow
 or fast (design notes 45 and 49). The mode-change bench, run once more at slow_hot and at fast
 outside CI on this design, counted 0 and 1 failures, and the miss at fast is an open item
-of `signoff/pending`. The datasheet's section 11 gives the design, the channel
-settings, the plot of both modes, the mode-change runs and the drawn `modecap`.
+of `signoff/pending`. The datasheet's section 11 gives the design, the channel settings, the
+plot of both modes, the mode-change runs and the drawn `modecap`.
 
 ## Use
 
