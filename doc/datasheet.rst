@@ -1033,9 +1033,9 @@ highest gain within ft ± 10 MHz. The bank code is the one whose notch is neares
 noise figure, return loss, input resistance and power are taken at the 5250 setting, and
 the input resistance from 1 to 20 GHz.
 
-The settings at tt from ``make dualplot`` on this design are listed next. That run takes the
-core as extracted and ``modecap`` as its schematic, so its codes may differ from those of the
-sign-off run, which takes both as extracted.
+The settings at tt from ``make dualplot`` on the cells of commit 15c3fe7 are listed next. That
+run takes the core as extracted and ``modecap`` as its schematic, so its codes may differ from
+those of the sign-off run, which takes both as extracted.
 
 .. list-table::
    :header-rows: 1
@@ -1251,8 +1251,8 @@ The ``modechange`` bench wakes the variant in NB mode at the 5250 setting under 
 bench's kicks. In the first round QTRIMW and QTRIM are written 1 us after MODEIN, in the
 second before it, and BANKIN goes with MODEIN in both. At tt, its row's only corner, every
 step ended with the QON, MODE, BANK and QCODE asked and no window exceeded 1 mV. The bench was
-also run once at slow_hot and at fast on this design with ``signoff sim signoff/dual.toml
-modechange``, and its results are listed next.
+also run once at slow_hot and at fast on the cells of commit 15c3fe7 with ``signoff sim
+signoff/dual.toml modechange``, and its results are listed next.
 
 .. list-table::
    :header-rows: 1
@@ -1282,7 +1282,8 @@ One MODE edge each way at fixed codes (bank 14, Q code 0, extracted core, the ot
 schematics) is run by ``make modeedge``. It prints the largest per-cycle amplitude at MIXIN in
 the 50 ns after each edge and after that, and RFOUT's level before the edge, its largest
 excursion, its final level 400 ns after the edge and the time it took to settle within 2 mV.
-The rows below come from ``make modeedge`` on this design, which took 10.3 processor-minutes.
+The rows below come from ``make modeedge`` on the cells of commit 15c3fe7, which took 10.3
+processor-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -1449,8 +1450,8 @@ strip unconnected, and LVS catches it.
 
 Every row of ``bucina`` and of the drawn core is met in the CI run at every corner it names, on
 the views given in section 4, and so is every row of the variant (CI run of commit 354cd89,
-on eight cores). The run caught the nine planted faults, each a patch applied to a copy. The pair's gate on its own drain and the open tail strap were caught by the
-core's LVS, a wake-up trimmed past onset by ``quiet``, and the three sequencer faults by its
+on eight cores). The run caught the nine planted faults, each a patch applied to a copy. The
+pair's gate on its own drain and the open tail strap were caught by the core's LVS, a wake-up trimmed past onset by ``quiet``, and the three sequencer faults by its
 bench, the third of them a ramp toward QTRIM whatever the mode. The buffer's input device cut
 to 2 um was caught by the ``model`` bench's gain row, the mode switches of the variant driven
 with the wrong polarity by the ``wide`` bench's return loss row, and the open strip of
