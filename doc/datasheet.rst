@@ -131,10 +131,17 @@ order. MODEIN and QTRIMW pass the same synchronisers as QTRIM and BANKIN.
 3.2 Trim
 --------
 
-Q and bank codes are chosen per part and per corner. The onset code is the lowest Q code at
-which the small-signal tank conductance turns negative. For a bank code, q40 is the lowest
-code below onset whose loaded Q is at least 40. For each channel, the bank code whose centre
-at its q40 is nearest the channel is used.
+Q and bank codes are chosen per part and per corner. Codes hold only near the temperature and
+supply at which they were chosen. Onset falls by several codes as the part cools, so codes
+chosen hot set the tank past onset when it is cold, and the filter oscillates, while codes
+chosen cold leave the loaded Q under 40 when it is hot. The host chooses the codes again
+whenever the temperature moves. In the ``make bank`` run of section 6, onset at the 5250 MHz
+setting of the slow process at 1.08 V is code 22 at 105 C (bank 6) and code 9 at -40 C
+(bank 7).
+
+The onset code is the lowest Q code at which the small-signal tank conductance turns
+negative. For a bank code, q40 is the lowest code below onset whose loaded Q is at least 40.
+For each channel, the bank code whose centre at its q40 is nearest the channel is used.
 
 4. Electrical characteristics
 =============================
@@ -825,7 +832,9 @@ taken before the DAC's compression (design note 31). The main parameters of the 
      - 144
 
 The fit of G_pair takes the model's tail current L in amperes and gives siemens. The model's
-own defaults are the tt column. The bench sets every parameter that it extracts.
+defaults are rounded from the tt column and are not the bench's parameters. The bench sets
+every parameter that it extracts, and the agreement of section 10.3 holds only with the
+parameters that the bench sets.
 
 10.3 Agreement with the transistors
 -----------------------------------
@@ -1456,6 +1465,10 @@ bench, the third of them a ramp toward QTRIM whatever the mode. The buffer's inp
 to 2 um was caught by the ``model`` bench's gain row, the mode switches of the variant driven
 with the wrong polarity by the ``wide`` bench's return loss row, and the open strip of
 ``modecap`` by its LVS.
+
+One case fails. Codes chosen hot and held as the part cools set the tank past onset, where the
+filter oscillates (section 3.2). No bench holds codes across corners, since each chooses them
+at its own corner.
 
 A wake-up transient that has failed ends early. Once MIXIN passes 100 mV after the first idle
 window, an ngspice breakpoint stops the run, and the cycles of the last 10 ns count as a window

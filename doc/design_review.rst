@@ -347,3 +347,7 @@ The typical-process mismatch run does not cover the fast process at -40 C, where
 LSB is largest. That case belongs to the crossing runs made outside CI. The gain at the q40
 code is taken where Q lies between 40 and the next code's Q, so it can read up to about 3 dB
 above the gain at exactly Q 40.
+
+Codes chosen hot and held as the part cools set the tank past onset, where the filter
+oscillates. The datasheet has the host choose codes again when the temperature moves, and no
+bench holds codes across corners.

@@ -311,7 +311,7 @@ def test_input_is_the_coils_in_series_with_cgs_and_its_real_part(osdi, tmp_path)
 
 
 def test_model_two_codes_past_onset_grows(osdi, tmp_path):
-    # The model's own defaults hold the typical corner's parameters, onset 13 at bank 14.
+    # Model defaults rounded from the typical corner, whose onset at bank 14 is code 13
     grown = model.control_run(tmp_path, osdi, {}, 27.0, 1.2, 14, 15, 5.245e9)
     assert grown > 10e-3
 
