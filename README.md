@@ -97,7 +97,10 @@ the same commit (`taskset -c 0,1 bash .ci/run`) passed the build, the tests, `bl
 `bucina` and `core` in 77 min, and after 88 min was still in the mismatch samples of
 `narrowmargin`, ahead of the variant's `wide`, `dualpd` and `modechange`. It could not end
 within 110 min, was stopped at 89 min to free the cores, printed no processor time, and
-stands in `signoff/pending`.
+stands in `signoff/pending`. An eight-core run of commit e32be23, whose cells and benches are
+those of 354cd89, ended `SIGNOFF FAIL` in `dual` after 140 min on a slower machine, because
+the mode-change transient ran past its limit of 3000 s. That item also stands in
+`signoff/pending`.
 
 | Run | Cores | Processor time | Wall time |
 |---|---|---|---|
