@@ -833,8 +833,7 @@ taken before the DAC's compression (design note 31). The main parameters of the 
 
 The fit of G_pair takes the model's tail current L in amperes and gives siemens. The model's
 defaults are rounded from the tt column and are not the bench's parameters. The bench sets
-every parameter that it extracts, and the agreement of section 10.3 holds only with the
-parameters that the bench sets.
+every parameter that it extracts, and the agreement of section 10.3 holds only with those.
 
 10.3 Agreement with the transistors
 -----------------------------------

@@ -99,8 +99,8 @@ the same commit (`taskset -c 0,1 bash .ci/run`) passed the build, the tests, `bl
 within 110 min, was stopped at 89 min to free the cores, printed no processor time, and
 stands in `signoff/pending`. An eight-core run of commit e32be23, whose cells and benches are
 those of 354cd89, ended `SIGNOFF FAIL` in `dual` after 140 min on a slower machine, because
-the mode-change transient ran past its limit of 3000 s. That item also stands in
-`signoff/pending`.
+the mode-change transient ran past its limit of 3000 s. The row `mode_change` stands in
+`signoff/pending` until that transient is shortened.
 
 | Run | Cores | Processor time | Wall time |
 |---|---|---|---|
