@@ -4,6 +4,7 @@
 import math
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -21,7 +22,9 @@ IDLE_LIMIT   = 1e-3
 SYNC_EDGES   = 3              # synchroniser stages ahead of the first action
 BIAS_CYCLES  = 8              # load of MODE to the first step of the ramp
 SLACK_CYCLES = 1
-ORDERS       = ("after", "before")   # QTRIMW is first written 1 us after MODEIN
+RUNS         = {"round_before": (trim.NARROW, ("before", "before")),   # mode at the wake, write orders
+                "to_wb_after":  (trim.NARROW, ("after",)),
+                "to_nb_after":  (trim.WIDE, ("after",))}
 SAVES        = ("v(mixin)", "v(qon)", "v(mode)",
                 *(f"v(bank{bit})" for bit in range(5)), *(f"v(qcode{bit})" for bit in range(5)))
 
@@ -77,30 +80,32 @@ def mid_cycle(index):
     return wake.clock_edge(index) + wake.CLOCK_PERIOD / 2
 
 
-def plan(narrow, wide):
-    """The wake in NB mode, then a change to WB mode and back in each write order."""
-    start = Words(trim.NARROW, narrow.qcode, 0, narrow.bank)
+def plan(narrow, wide, wake_mode, orders):
+    """A wake in wake_mode, then a change to the other mode for each write order, alternating."""
     to_wide = Words(trim.WIDE, narrow.qcode, wide.qcode, wide.bank)
     to_narrow = replace(to_wide, mode=trim.NARROW, bank=narrow.bank)
 
+    # A wake in NB mode has no QTRIMW yet, so that a QTRIMW written after MODEIN is a new word
+    start = Words(trim.NARROW, narrow.qcode, 0, narrow.bank) if wake_mode == trim.NARROW else to_wide
+
     qon = int(round((wake.qon_time(ENABLE_TIME) - wake.clock_edge(0)) / wake.CLOCK_PERIOD))
     steps = [Step("wake", "", start, [(0, start)], qon + start.code + SLACK_CYCLES)]
-    for order in ORDERS:
-        for name, asked in (("to_wb", to_wide), ("to_nb", to_narrow)):
-            held = steps[-1].asked
+    for order in orders:
+        held = steps[-1].asked
+        name, asked = ("to_wb", to_wide) if held.mode == trim.NARROW else ("to_nb", to_narrow)
 
-            # BANKIN goes with MODEIN, so that one ramp through code 0 serves both
-            if order == "before":
-                first = replace(asked, mode=held.mode, bank=held.bank)
-                gap = settle_cycles(held, first) + KICK_CYCLES
-            else:
-                first = replace(held, mode=asked.mode, bank=asked.bank)
-                gap = GAP_CYCLES
-                if settle_cycles(held, first) > gap:
-                    raise SystemExit(f"modechange: MODEIN of {name} does not settle within the gap")
-            index = steps[-1].end
-            end = index + gap + settle_cycles(first, asked)
-            steps.append(Step(name, order, asked, [(index, first), (index + gap, asked)], end))
+        # BANKIN goes with MODEIN, so that one ramp through code 0 serves both
+        if order == "before":
+            first = replace(asked, mode=held.mode, bank=held.bank)
+            gap = settle_cycles(held, first) + KICK_CYCLES
+        else:
+            first = replace(held, mode=asked.mode, bank=asked.bank)
+            gap = GAP_CYCLES
+            if settle_cycles(held, first) > gap:
+                raise SystemExit(f"modechange: MODEIN of {name} does not settle within the gap")
+        index = steps[-1].end
+        end = index + gap + settle_cycles(first, asked)
+        steps.append(Step(name, order, asked, [(index, first), (index + gap, asked)], end))
     return qon, steps
 
 
@@ -115,7 +120,7 @@ def word_changes(steps, name):
 
 
 # ------------------------------------------------------------------------------
-# One write order
+# One transient
 # ------------------------------------------------------------------------------
 def logic_threshold():
     return 0.5 * ngspice.corner_value("vdd_dig", ngspice.corner_value("vdd", 1.2))
@@ -126,15 +131,16 @@ def outputs(table, time):
     return tuple(wake.read_output(table, time, name, logic_threshold()) for name in ("qon", "mode", "bank", "qcode"))
 
 
-def run_changes(folder, narrow, wide):
-    """Run the wake and both write orders with kicks, and give the steps with their peaks and final words."""
-    qon, steps = plan(narrow, wide)
+def run_changes(folder, narrow, wide, wake_mode, orders):
+    """Run a wake and its changes with kicks, and give the steps with their peaks and final words."""
+    qon, steps = plan(narrow, wide, wake_mode, orders)
+    folder.mkdir(exist_ok=True)
     stop = mid_cycle(steps[-1].end)
     start = wake.clock_edge(qon)
     kicks = wake.kick_times(start, stop)
     run = wake.Wake(stop=stop, enable_time=ENABLE_TIME, top=TOP, kicks=kicks, saves=SAVES,
                     **{name: word_changes(steps, name) for name in ("mode", "trim", "wide_trim", "bank")})
-    table = run.run(folder, "modechange")
+    table = run.run(folder, folder.name)
     time = table["time"]
 
     quiet.check_qon(time, table["v(qon)"], start, "modechange")
@@ -184,20 +190,25 @@ def main():
     narrow_onset_at_wide = bench.onset(wide.bank)
     bench.session.destroy()
 
-    # positive control: the pair past NB onset must be seen to grow
-    code, grown = quiet.positive_control(folder, narrow, "modechange", top=TOP, mode=trim.NARROW)
-
-    # One wake serves both write orders, which follow it in one transient.
-    steps = run_changes(folder, narrow, wide)
+    # Each transient wakes the part on its own, so that the transients and the
+    # positive control run side by side, each on one ngspice thread.
+    with ThreadPoolExecutor(max_workers=1 + len(RUNS)) as pool:
+        control = pool.submit(quiet.positive_control, folder, narrow, "modechange", top=TOP, mode=trim.NARROW)
+        runs = {name: pool.submit(run_changes, folder / name, narrow, wide, wake_mode, orders)
+                for name, (wake_mode, orders) in RUNS.items()}
+        code, grown = control.result()
+        runs = {name: result.result() for name, result in runs.items()}
 
     print(f"NB setting bank {narrow.bank} qcode {narrow.qcode} onset {narrow.onset}, "
           f"WB setting bank {wide.bank} qcode {wide.qcode} onset {wide.onset}, "
           f"NB onset at bank {wide.bank} {narrow_onset_at_wide}")
     print(f"control at code {code}: {grown * 1e3:.3f} mV in the last 50 ns")
-    failures = report("wake in NB mode", steps[:1])
-    for order in ORDERS:
-        failures += report(f"QTRIMW and QTRIM written {order} MODEIN, BANKIN with MODEIN",
-                           [step for step in steps if step.order == order])
+    failures = 0
+    for name, steps in runs.items():
+        wake_mode, orders = RUNS[name]
+        changes = ", ".join(f"{step.name} with QTRIMW and QTRIM written {step.order} MODEIN" for step in steps[1:])
+        failures += report(f"{name}: wake in {'WB' if wake_mode == trim.WIDE else 'NB'} mode, {changes}, "
+                           "BANKIN with MODEIN", steps)
 
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -11,8 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bucina import measure, ngspice, trim, wake                        # noqa: E402
 
 SUPPLY_RAMP   = 100e-9
-ENABLE_TIME   = 300e-9
-STOP          = 1.2e-6
+ENABLE_TIME   = 120e-9         # 20 ns after the supply is up
+STOP          = 1.02e-6
 QON_TOLERANCE = 2e-9
 HALT_LEVEL    = 0.1            # 100 times the row's limit
 HALT_SPAN     = 10e-9

@@ -1254,13 +1254,19 @@ within the plan's budget of 30 dB. The wideband noise figure at slow_hot, 9.93 d
 wideband return loss at fast, 10.28 dB, hold the least margin of the variant's rows (design
 note 49).
 
-The ``modechange`` bench wakes the variant in NB mode at the 5250 setting under the sequencer
-(RTL in ``d_cosim``), then changes to WB mode and back twice in one transient, with the quiet
-bench's kicks. In the first round QTRIMW and QTRIM are written 1 us after MODEIN, in the
-second before it, and BANKIN goes with MODEIN in both. At tt, its row's only corner, every
-step ended with the QON, MODE, BANK and QCODE asked and no window exceeded 1 mV. The bench was
-also run once at slow_hot and at fast on the cells of commit 15c3fe7 with ``signoff sim
-signoff/dual.toml modechange``, and its results are listed next.
+The ``modechange`` bench changes the variant's mode under the sequencer (RTL in
+``d_cosim``) at the 5250 setting, with the quiet bench's kicks and no tone. It runs three
+transients side by side, each from its own wake. ``round_before`` wakes in NB mode and changes
+to WB mode and back with QTRIMW and QTRIM written before MODEIN. ``to_wb_after`` wakes in NB
+mode and changes to WB mode with QTRIMW written 1 us after MODEIN, and ``to_nb_after`` wakes
+in WB mode and changes to NB mode with QTRIM written 1 us after it. BANKIN goes with MODEIN
+in each change. At tt, its row's only corner, every step ended with the QON, MODE, BANK and
+QCODE asked and no window exceeded 1 mV.
+
+An earlier form of the bench ran all four changes after one wake in NB mode in a single
+transient, first with the trim words written 1 us after MODEIN and then with them written
+before it. That form was also run once at slow_hot and at fast on the cells of commit 15c3fe7
+with ``signoff sim signoff/dual.toml modechange``, and its results are listed next.
 
 .. list-table::
    :header-rows: 1
@@ -1283,8 +1289,12 @@ signoff/dual.toml modechange``, and its results are listed next.
      - 30.4
 
 The failure at fast is the first window after the change to NB mode in the round whose trim
-words follow MODEIN, and every other window at fast stayed under 0.75 mV. The row is set at tt
-alone, so this miss gates nothing, and it stands in ``signoff/pending`` as an open item.
+words follow MODEIN, and every other window at fast stayed under 0.75 mV. The three-transient
+bench at fast, run once with ``signoff sim signoff/dual.toml modechange --corner fast``, also
+counted one failure. It is a window of 1.244 mV in ``round_before`` as the sequencer took the
+first step of its ramp down from WB code 16 after MODEIN, and every other window stayed under
+0.75 mV. The row is set at tt alone, so this miss gates nothing, and it stands in
+``signoff/pending`` as an open item.
 
 One MODE edge each way at fixed codes (bank 14, Q code 0, extracted core, the other blocks as
 schematics) is run by ``make modeedge``. It prints the largest per-cycle amplitude at MIXIN in

@@ -983,3 +983,41 @@ benches met each of their rows at every corner it names, with a narrowband retur
 10.94 dB, a wideband noise figure of 9.93 dB at slow_hot and a wideband return loss of
 10.28 dB at fast. The switch gates now load the 130 kohm gate resistor with about 230 fF, so
 the switches move over about 30 ns at a mode change.
+
+50. Mode-change run past its time limit
+=======================================
+
+The eight-core CI run of commit e32be23 failed ``signoff/dual.toml`` at ``mode_change``, and
+the whole run took 125 min against the 120 min that CI gets. The bench ran a wake in NB mode
+and all four mode changes in one transient of 3.72 us at the 6 ps step, and on that machine
+the transient ran past ngspice's limit of 3000 s, in CI and again in a lone ``signoff sim``
+after 3030 CPU-seconds. In the CI run of commit 354cd89 the same transient had taken 33.5
+CPU-minutes. It was the last bench of the variant to start, so it also ran alone for most of
+its time.
+
+The bench now runs three transients side by side, each from its own wake, with the positive
+control beside them. ``round_before`` wakes in NB mode and changes to WB mode and back with
+the trim words written before MODEIN (1.43 us). ``to_wb_after`` wakes in NB mode and changes
+to WB mode with QTRIMW written 1 us after MODEIN (1.59 us), and ``to_nb_after`` wakes in WB
+mode and changes to NB mode with QTRIM written 1 us after it (1.53 us). The change to NB mode
+with QTRIM written late now starts 0.46 us after EN, where it started 1.2 us after the change
+to WB mode. In the one transient the first round had already written QTRIMW, so the second
+round's write ahead of MODEIN changed nothing, and in ``round_before`` it now writes a new
+word. The row comes first in the configuration, so that the bench starts with the variant's
+other benches.
+
+A split into two rounds of 2.12 and 1.97 us, each a wake in NB mode and a change to WB mode
+and back, met the row at tt with ``signoff sim signoff/dual.toml modechange --corner tt`` but
+took 40.5 min of wall time and 77.6 CPU-minutes with up to four other ngspice runs on the
+machine.
+
+On the three transients the bench met the row at tt in 32.2 min of wall time, with 90.1
+CPU-minutes in ngspice and Icarus, beside a run at fast. At fast it counted one failure, a
+window of 1.244 mV in ``round_before`` as the sequencer took the first step of its ramp down
+from WB code 16 after MODEIN. The row is set at tt alone.
+
+The ``quiet`` bench raised EN 200 ns after the supply ramp. Nothing is on while EN is low,
+and the planted fault ``quiet_trim_past_onset`` runs that bench at its four corners one after
+another. EN now rises 20 ns after the ramp and the run stops at 1.02 us, so that the windows
+after QON keep their span. At tt the quiet run read 0.1648 mV against 0.1854 mV before, and
+the fault's run halted at 0.656 us instead of 0.844 us.
