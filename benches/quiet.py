@@ -11,8 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bucina import measure, ngspice, trim, wake                        # noqa: E402
 
 SUPPLY_RAMP   = 100e-9
-ENABLE_TIME   = 120e-9         # 20 ns after the supply is up
-STOP          = 1.02e-6
+ENABLE_TIME   = 112.5e-9       # twelve clock periods before 300 ns, so ENS misses the same edges
+STOP          = 1.0125e-6      # the windows after QON of a wake-up with EN at 300 ns
 QON_TOLERANCE = 2e-9
 HALT_LEVEL    = 0.1            # 100 times the row's limit
 HALT_SPAN     = 10e-9

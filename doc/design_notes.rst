@@ -987,11 +987,11 @@ the switches move over about 30 ns at a mode change.
 50. Mode-change run past its time limit
 =======================================
 
-The eight-core CI run of commit e32be23 failed ``signoff/dual.toml`` at ``mode_change``, and
-the whole run took 125 min against the 120 min that CI gets. The bench ran a wake in NB mode
-and all four mode changes in one transient of 3.72 us at the 6 ps step, and on that machine
-the transient ran past ngspice's limit of 3000 s, in CI and again in a lone ``signoff sim``
-after 3030 CPU-seconds. In the CI run of commit 354cd89 the same transient had taken 33.5
+The eight-core CI runs of commits e32be23 and d9aea03 gave no value for ``mode_change`` in
+``signoff/dual.toml``, and the run of d9aea03 took 125 min against the 120 min that CI gets.
+The bench ran a wake in NB mode and all four mode changes in one transient of 3.72 us at the
+6 ps step, and on that machine the transient ran past ngspice's limit of 3000 s, in both runs
+and again in a lone ``signoff sim`` after 3030 CPU-seconds. In the CI run of commit 354cd89 the same transient had taken 33.5
 CPU-minutes. It was the last bench of the variant to start, so it also ran alone for most of
 its time.
 
@@ -1012,12 +1012,16 @@ took 40.5 min of wall time and 77.6 CPU-minutes with up to four other ngspice ru
 machine.
 
 On the three transients the bench met the row at tt in 32.2 min of wall time, with 90.1
-CPU-minutes in ngspice and Icarus, beside a run at fast. At fast it counted one failure, a
-window of 1.244 mV in ``round_before`` as the sequencer took the first step of its ramp down
-from WB code 16 after MODEIN. The row is set at tt alone.
+CPU-minutes in ngspice and Icarus, beside a run at fast whose one failure section 11.4 of the
+datasheet lists.
 
 The ``quiet`` bench raised EN 200 ns after the supply ramp. Nothing is on while EN is low,
 and the planted fault ``quiet_trim_past_onset`` runs that bench at its four corners one after
-another. EN now rises 20 ns after the ramp and the run stops at 1.02 us, so that the windows
-after QON keep their span. At tt the quiet run read 0.1648 mV against 0.1854 mV before, and
-the fault's run halted at 0.656 us instead of 0.844 us.
+another. With EN at 120 ns the run at tt read 0.1648 mV against 0.1854 mV, and the fault's
+run halted at 0.656 us instead of 0.844 us. In the CI run of commit c2be4d6, though, QON rose
+a clock edge later than the bench places its kicks at slow and slow_hot, and ``quiet`` stopped
+there. ENS follows EN by 5 to 11 ns over the corners, and from 120 ns the late end of that span,
+131 ns, is past the clock edge at 130.05 ns. EN now rises at 112.5 ns, twelve clock periods before
+300 ns, so that ENS falls between the same pair of edges as before, and the run stops at
+1.0125 us with the same windows after QON. A run to 0.5 us at slow, slow_hot and fast found
+QON at its edge at each.

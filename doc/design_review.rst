@@ -322,7 +322,9 @@ from the first cut's CI run and one MODE edge at fixed codes on the extracted co
      - serious
      - One ``signoff/blocks.toml`` for the drawn blocks, each row on a short bench of its
        block alone. A wake-up transient ends on a breakpoint once MIXIN passes 100 mV after
-       the first window, and the positive control halts at the same level (note 47).
+       the first window, and the positive control halts at the same level (note 47). The
+       quiet wake-up raises EN 12.5 ns after the supply ramp, and the mode-change bench runs
+       three transients side by side (note 50).
      - The processor and wall time that ``.ci/run`` prints on 2 cores.
    * - K5
      - A fault that patches a drawn block's schematic moves no figure once the benches
