@@ -240,7 +240,7 @@ corner after the tail fit of design note 31.
    * - Idle amplitude at MIXIN
      - no input, kicked, through and after the wake-up
      - 0.15
-     - 0.19
+     - 0.16
      - 0.29
      - mV
      - extracted core with the RTL, ``quiet``

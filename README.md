@@ -50,7 +50,7 @@ Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives), slow_hot (
 | noise figure at centre, highest channel (dB) | at most 10 | 6.8 | 6.1 | 9.4 | 7.8 |
 | Q-40 code below onset, no mismatch (codes) | at least 2 | 6 | 6 | 9 | 7 |
 | wake-up settling from EN (ns) | at most 1000 | 392 | 314 | 485 | 454 |
-| largest idle amplitude at MIXIN, kicked (mV) | at most 1 | 0.19 | 0.15 | 0.15 | 0.29 |
+| largest idle amplitude at MIXIN, kicked (mV) | at most 1 | 0.16 | 0.15 | 0.15 | 0.29 |
 | power-down current with the sequencer's cells (uA) | at most 5 | 0.95 | 0.84 | 0.89 | 2.56 |
 | active power at the Q-40 code (mW) | at most 18 | 5.83 | | | |
 | return loss across 5.15 to 5.35 GHz (dB, stretch) | at least 9 | 17.0 | 13.6 | 14.1 | 11.1 |
@@ -91,20 +91,23 @@ fast (`signoff sim signoff/bucina.toml pd --corner fast`) on the committed seque
 again by `make flow`, gave the same 2.56 uA.
 
 The cost of CI is given next, as printed by `.ci/run` (user and system time of every process).
-The eight-core run is a clean clone of commit 354cd89 with a copy of the shared folder beside
-it and an empty HOME, and it ended green with the results above and below. A two-core run of
-the same commit (`taskset -c 0,1 bash .ci/run`) passed the build, the tests, `blocks`,
+Each eight-core run is a clean clone with a copy of the shared folder beside it and an empty
+HOME. The run of commit 686c36b ended `SIGNOFF PASS` in `blocks`, `bucina`, `core` and
+`dual`, with the results above and the variant's below. In it the planted fault
+`quiet_trim_past_onset` took 37 min, since its four wake-ups run one after another, and
+`dual.toml`'s benches took 36 min. The runs of commits e32be23 and d9aea03 gave no value for
+`mode_change`, whose one transient then ran past its limit of 3000 s, and the mode-change
+bench now runs three shorter transients side by side (design note 50). A two-core run of
+commit 354cd89 (`taskset -c 0,1 bash .ci/run`) passed the build, the tests, `blocks`,
 `bucina` and `core` in 77 min, and after 88 min was still in the mismatch samples of
-`narrowmargin`, ahead of the variant's `wide`, `dualpd` and `modechange`. It could not end
-within 110 min, was stopped at 89 min to free the cores, printed no processor time, and
-stands in `signoff/pending`. An eight-core run of commit e32be23, whose cells and benches are
-those of 354cd89, ended `SIGNOFF FAIL` in `dual` after 140 min on a slower machine, because
-the mode-change transient ran past its limit of 3000 s. The row `mode_change` stands in
-`signoff/pending` until that transient is shortened.
+`narrowmargin`. It was stopped at 89 min and printed no processor time. No two-core run of
+this design was made, and that stands in `signoff/pending`.
 
-| Run | Cores | Processor time | Wall time |
-|---|---|---|---|
-| `bash .ci/run` | 8 | 189 CPU-minutes | 79 min |
+| Run | Commit | Cores | Processor time | Wall time |
+|---|---|---|---|---|
+| `bash .ci/run` | 354cd89 | 8 | 189 CPU-minutes | 79 min |
+| `bash .ci/run` | d9aea03 | 8 | 318 CPU-minutes | 125 min, no value for `mode_change` |
+| `bash .ci/run` | 686c36b | 8 | 370 CPU-minutes | 102 min |
 
 ## Dual-mode variant
 
@@ -132,7 +135,7 @@ RFIN, RFOUT, the drawn core, the reference and the sequencer, and `bucina` is un
 The variant's rows stand in `signoff/dual.toml`, which includes the locked corners of
 `signoff/dual.limits.toml`. The core and `modecap` run as extracted from their layouts, and the
 other new blocks are transistor-level schematics with estimated wire loads. The figures below
-come from the eight-core CI run of commit 354cd89, whose run of `signoff/dual.toml` ended
+come from the eight-core CI run of commit 686c36b, whose run of `signoff/dual.toml` ended
 `SIGNOFF PASS`.
 
 | Row | Limit | tt | slow | slow_hot | fast |
